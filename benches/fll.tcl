@@ -31,25 +31,24 @@ proc fll::figure {name value} {
 
 # Trim bank
 #
-# Code 0 is the smallest capacitance. TRIM5 and TRIM4 pick a segment, TRIM3 to
-# TRIM0 add steps of that segment's size. Values are unit cells, nominal.
+# Code 0 is the smallest capacitance. TRIM5 and TRIM4 pick a segment with its
+# own offset and step, and TRIM3 to TRIM0 add 1, 2, 4 and 8 steps. Values are
+# nominal unit cells of spice/fll_branch.spice.
 namespace eval fll::bank {
     variable base_cells 88.0
-    variable step_cells {1.0 1.18 1.3924 1.6430}
+    variable offset_cells {0.0 16.0 35.2 57.6}
+    variable step_cells {1.0 1.2 1.4 1.6}
 }
 
 proc fll::bank::cells {code} {
     variable base_cells
+    variable offset_cells
     variable step_cells
     if {![string is integer -strict $code] || $code < 0 || $code > 63} {
         error "trim code '$code' is not an integer from 0 to 63"
     }
     set segment [expr {$code >> 4}]
-    set total $base_cells
-    for {set index 0} {$index < $segment} {incr index} {
-        set total [expr {$total + 16.0 * [lindex $step_cells $index]}]
-    }
-    return [expr {$total + ($code & 15) * [lindex $step_cells $segment]}]
+    return [expr {$base_cells + [lindex $offset_cells $segment] + ($code & 15) * [lindex $step_cells $segment]}]
 }
 
 # Pick the code whose predicted frequency lies nearest the target
@@ -219,13 +218,14 @@ proc fll::read_figures {path names} {
 # Simulate the whole oscillator and return its figures and clock edges
 #
 # Options: -code, -temp, -vdd, -tstop (s), -ramp (supply rise, s),
-# -vctrl (initial VCTRL, V), -steps (list of time code pairs for trim
-# steps), -measure (ngspice meas lines), -figures (names they print).
+# -vctrl and -hold (initial VCTRL and S, V; empty starts them at zero),
+# -steps (list of time code pairs for trim steps), -measure (ngspice meas
+# lines), -figures (names they print).
 proc fll::simulate {tag args} {
     variable root
     variable runs
     set options [dict create code 32 temp [setting TEMP] vdd [setting VDD] tstop 2.5e-3 \
-        ramp 10e-6 vctrl "" steps {} measure {} figures {}]
+        ramp 10e-6 vctrl "" hold "" steps {} measure {} figures {}]
     foreach {key value} $args {
         set name [string trimleft $key -]
         if {![dict exists $options $name]} {
@@ -255,6 +255,9 @@ proc fll::simulate {tag args} {
     }
     if {$vctrl ne ""} {
         lappend lines ".ic v(xdut.vctrl)=$vctrl"
+    }
+    if {$hold ne ""} {
+        lappend lines ".ic v(xdut.xbranch.s)=$hold"
     }
 
     # run
