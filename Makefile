@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all sim unit signoff test crossings clean
+.PHONY: all sim unit signoff test crossings long clean
 
 all: unit
 
@@ -27,7 +27,13 @@ test: unit signoff
 
 # Block benches at the corner crossings, outside CI
 crossings:
-	tclsh scripts/crossings.tcl
+	signoff sim tests/crossings.toml composite bias trim_curve branch clockgen ring \
+		--corner ss_hot,ff_cold,tt_res_high,tt_res_low --out build/signoff/crossings
+
+# Loop benches of drift, supply, start-up and trim steps, outside CI
+long:
+	signoff sim tests/long.toml temperature supply startup step --corner $(CORNER) \
+		--samples 0 --out build/signoff/long-$(CORNER)
 
 clean:
 	rm -rf build

@@ -4,6 +4,9 @@ namespace eval fll {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable target_khz 100.0
     variable runs 0
+
+    # nodes of fll_top whose last values start the next run
+    variable state_nodes {vctrl va vb vbp vbpc vbn vbnc xbranch.s}
 }
 
 # Read a setting that signoff passes to a command bench
@@ -218,14 +221,15 @@ proc fll::read_figures {path names} {
 # Simulate the whole oscillator and return its figures and clock edges
 #
 # Options: -code, -temp, -vdd, -tstop (s), -ramp (supply rise, s),
-# -vctrl and -hold (initial VCTRL and S, V; empty starts them at zero),
-# -steps (list of time code pairs for trim steps), -measure (ngspice meas
-# lines), -figures (names they print).
+# -state (initial voltages of nodes of fll_top, a dict; the rest start at
+# zero), -steps (list of time code pairs for trim steps), -measure (ngspice
+# meas lines), -figures (names they print). The result holds the figures,
+# the rising clock edges and the final state.
 proc fll::simulate {tag args} {
     variable root
     variable runs
     set options [dict create code 32 temp [setting TEMP] vdd [setting VDD] tstop 2.5e-3 \
-        ramp 10e-6 vctrl "" hold "" steps {} measure {} figures {}]
+        ramp 10e-6 state {} steps {} measure {} figures {}]
     foreach {key value} $args {
         set name [string trimleft $key -]
         if {![dict exists $options $name]} {
@@ -253,20 +257,24 @@ proc fll::simulate {tag args} {
         lappend lines [trim_source $bit $code $vdd $steps]
         lappend lines "rtrim$bit trim${bit}_drive trim$bit 10k"
     }
-    if {$vctrl ne ""} {
-        lappend lines ".ic v(xdut.vctrl)=$vctrl"
-    }
-    if {$hold ne ""} {
-        lappend lines ".ic v(xdut.xbranch.s)=$hold"
+    dict for {node value} $state {
+        lappend lines ".ic v(xdut.$node)=$value"
     }
 
     # run
+    variable state_nodes
+    set saved {}
+    set finals {}
+    foreach node $state_nodes {
+        lappend saved "v(xdut.$node)"
+        lappend finals "meas tran final_[string map {. _} $node] find v(xdut.$node) at=[expr {0.999 * $tstop}]"
+    }
     lappend lines ".control" "set num_threads=1" "option temp=$temp" \
-        "save v(clk) i(vsupply) v(xdut.vctrl)" \
+        "save v(clk) i(vsupply) [join $saved]" \
         "tran 50n $tstop 0 100n uic" \
         "wrdata $wave v(clk)" \
-        "meas tran vctrl_end find v(xdut.vctrl) at=$tstop" \
-        "meas tran supply_current avg i(vsupply) from=[expr {$tstop - 0.5e-3}] to=$tstop"
+        "meas tran supply_current avg i(vsupply) from=[expr {$tstop - 0.3e-3}] to=$tstop" \
+        {*}$finals
     foreach line $measure {
         lappend lines $line
     }
@@ -288,10 +296,18 @@ proc fll::simulate {tag args} {
     if {[regexp -line {^(Error|ERROR).*$} $text line]} {
         error "ngspice reported an error on $deck: $line"
     }
-    set figures [read_figures $log [concat vctrl_end supply_current $figures]]
+    set names supply_current
+    foreach node $state_nodes {
+        lappend names final_[string map {. _} $node]
+    }
+    set figures [read_figures $log [concat $names $figures]]
+    set final {}
+    foreach node $state_nodes {
+        dict set final $node [dict get $figures final_[string map {. _} $node]]
+    }
     set edges [rising_edges [read_waveform $wave] [expr {$vdd / 2.0}]]
     say "run $runs took [format %.1f $seconds] s, [llength $edges] clock edges"
-    return [dict create figures $figures edges $edges seconds $seconds tstop $tstop]
+    return [dict create figures $figures edges $edges seconds $seconds tstop $tstop state $final]
 }
 
 # A trim bit's source, with its steps as a piecewise-linear level
@@ -310,29 +326,84 @@ proc fll::trim_source {bit code vdd steps} {
 }
 
 # Locked frequency over the last stretch of a run
-proc fll::locked_frequency {run {window 0.5e-3}} {
+proc fll::locked_frequency {run {window 0.3e-3}} {
     set tstop [dict get $run tstop]
     return [mean_frequency [dict get $run edges] [expr {$tstop - $window}] $tstop]
 }
 
+# Run lengths: a start near lock, and a start from a locked state
+namespace eval fll {
+    variable cold_run 1.3e-3
+    variable warm_run 0.8e-3
+}
+
+# Settle fll_bias alone and return a starting state for the loop
+#
+# The loop is started near lock (VCTRL, VA, VB and S at typical values) with
+# its bias lines already up, because a start from zero costs a millisecond of
+# simulation before the loop even begins to lock.
+proc fll::starting_state {temp vdd} {
+    set directory [setting DIR]
+    set name bias_[string map {- m . p} $temp]_[string map {. p} $vdd]
+    set deck [file join $directory $name.sp]
+    set log [file join $directory $name.log]
+    set lines [list "fll bias start" \
+        ".include [setting HEADER]" \
+        ".include [setting NETLIST]" \
+        "vsupply vdd 0 pwl(0 0 10e-6 $vdd)" \
+        "xbias vdd 0 vbp vbpc vbn vbnc fll_bias" \
+        ".control" "set num_threads=1" "option temp=$temp" \
+        "tran 100n 300e-6 0 1u uic"]
+    foreach node {vbp vbpc vbn vbnc} {
+        lappend lines "meas tran final_$node find v($node) at=299e-6"
+    }
+    lappend lines ".endc" ".end"
+    set channel [open $deck w]
+    puts $channel [join $lines \n]
+    close $channel
+    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+        error "ngspice failed on $deck (see $log): $message"
+    }
+    set figures [read_figures $log {final_vbp final_vbpc final_vbn final_vbnc}]
+    set state [dict create vctrl 0.75 va 0.35 vb 0.35 xbranch.s 0.145]
+    foreach node {vbp vbpc vbn vbnc} {
+        dict set state $node [dict get $figures final_$node]
+    }
+    say "bias at [format %g $temp] C and [format %g $vdd] V: VBP [format %.3f [dict get $state vbp]] V, VBN [format %.3f [dict get $state vbn]] V"
+    return $state
+}
+
+# A locked state with its bias lines settled again at another temperature or supply
+proc fll::moved_state {state temp vdd} {
+    set bias [starting_state $temp $vdd]
+    foreach node {vbp vbpc vbn vbnc} {
+        dict set state $node [dict get $bias $node]
+    }
+    return $state
+}
+
 # Trim at 27 C: measure, compute the code, confirm and correct once
 proc fll::trim {args} {
+    variable cold_run
+    variable warm_run
     set code 32
-    set tstop 2.5e-3
-    set run [simulate trim_$code -code $code -temp 27 -tstop $tstop {*}$args]
+    set vdd [setting VDD]
+    if {[dict exists $args -vdd]} {
+        set vdd [dict get $args -vdd]
+    }
+    set state [starting_state 27 $vdd]
+    set run [simulate trim_$code -code $code -temp 27 -tstop $cold_run -state $state {*}$args]
     set frequency [locked_frequency $run]
     say "code $code runs at [format %.3f $frequency] kHz"
 
-    # start later runs from the last VCTRL to shorten them
-    set tstop 1.8e-3
     for {set attempt 1} {$attempt <= 2} {incr attempt} {
         set next [nearest_code $frequency $code]
         if {$next == $code} {
             break
         }
         set code $next
-        set vctrl [dict get $run figures vctrl_end]
-        set run [simulate trim_$code -code $code -temp 27 -tstop $tstop -vctrl $vctrl {*}$args]
+        set run [simulate trim_$code -code $code -temp 27 -tstop $warm_run \
+            -state [dict get $run state] {*}$args]
         set frequency [locked_frequency $run]
         say "code $code runs at [format %.3f $frequency] kHz"
     }

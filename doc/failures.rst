@@ -3,3 +3,48 @@ Design failures
 
 Each entry is a failure met while the oscillator was designed, with its cause and its fix. A missed limit of the specification also has one entry for each design attempt at it, with the figure that attempt reached.
 
+Included cell files lost their first line
+-----------------------------------------
+
+A cell file that began with a plain title line broke every deck that included it, because signoff keeps the first line of an included cell and ngspice then reads the title as an element. Every file in ``spice/`` now begins with a comment line.
+
+Singular operating point in the trim bank
+-----------------------------------------
+
+The fractional trim weights are strings of five unit cells in series, whose inner nodes have no DC path, so the operating point was singular. Every simulation now runs with ``rshunt=1e15``, which adds 1e15 Ohm from each node to ground and moves no figure by a measurable amount.
+
+Narrow PMOS do not scale with width
+-----------------------------------
+
+A single pfet_01v8 of W=8 um and L=8 um on the unit bias line carried about two unit currents, not eight, because the kit's threshold depends strongly on width below a few microns. Multiples of the bias unit are therefore either repeated unit instances or devices of unit-width fingers (nf equal to the multiple), which carried close to the expected multiple.
+
+Broken model bin for nfet W=0.42 um, L=20 um
+--------------------------------------------
+
+The nfet_01v8 bin for W=0.42 um and L=20 um has a negative pclm in the combined ss models, which is fatal in ngspice. Long NMOS devices use W=0.5 um at L=20 um or W=0.42 um at L=16 um.
+
+Loop simulation too slow with repeated units
+--------------------------------------------
+
+The first loop simulation took about ten minutes of CPU for 1.8 ms. About 20 ms of each millisecond went to evaluating 80 repeated unit devices in the two branch sources and the amplifier's repeated tail and cascode units. Because the branch sources swap at every phase, their matching does not depend on unit geometry, so each source became one device of 20 unit-width fingers, and the amplifier's tail and cascodes became single multi-finger devices. The loop then needed about 35% less CPU time per iteration.
+
+Erratic clock with loose step control
+-------------------------------------
+
+In the first loop simulations the output frequency jumped by tens of percent from one 100 us window to the next, and the divider toggled on wrong edges. ngspice's default charge tolerance (10 fC) is larger than the charge of every node of the ring and the clock generator, so its time-step control was off, the ring period came out about 10% short with 10% jitter, and steps jumped across whole clock edges. A relative tolerance of 1e-3 made it worse. Every simulation now runs with ``reltol=1e-4`` and ``chgtol=1e-16``.
+
+Ring buffer crowbar current
+---------------------------
+
+The first ring drove RCLK through two starved Schmitt buffers and a pulse gate. With slow ring edges they drew 25 nA of crowbar current, and the ring and clock generator together drew 155 nA at tt against a budget of about 25 nA plus the loads. The second cut makes the fifth ring stage its own current-limited buffer that slides and then snaps, and derives the non-overlap gap inside the clock generator. It draws 114 to 123 nA at tt with 130 fF on each phase, still over the budget, and remains open.
+
+Loop ringing with a small integrator
+------------------------------------
+
+With 6.5 pF of integrator and a ring whose K_V reaches 5 per volt at ss_cold, the loop crosses over near 1.3 kHz, close to the 1.7 kHz pole of node S, and the frequency rang after a start and after a trim step. A loop with the same branch and amplifier and an ideal bench VCO of 3 per volt overshot a start by about 15% and still wandered by 1% a millisecond later; at 6 per volt it oscillated. C_INT is now 10.9 pF, which puts the crossover near 0.75 kHz at typical.
+
+Divider toggling on wrong edges
+-------------------------------
+
+Driven by the ring, the six-NAND divider of the second clock generator toggled on wrong RCLK edges, so CLK periods came out at 0.5, 1 and 1.5 times the nominal. In the whole loop this gave a frequency that moved by tens of percent from one period to the next and a loop that never locked.
+

@@ -31,9 +31,12 @@ Xpmo pmo gp VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=
 Xpco OUT VBPC pmo VDD sky130_fd_pr__pfet_01v8 w=4 nf=4 l=2 ad=1.16 as=1.16 pd=10.32 ps=10.32  $ four unit fingers for 10 nA
 
 * integrator capacitor
-* 6.5 pF rather than 10 pF, because G_M came out near 0.09 uS. The loop time constant
-* C_INT/(K_V G_M V_S) stays near 0.17 ms, and a 0.2 V error slews it at about 2.2 V/ms.
+* 10.9 pF, so that the loop time constant C_INT/(K_V G_M V_S) is near 0.2 ms with G_M near
+* 0.1 uS and K_V from 3 to 5 per volt. 6.5 pF left the loop crossing over near the pole of
+* node S, and it rang. A 0.2 V error still slews it at about 1.8 V/ms.
 Xc1 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=33 l=33
 Xc2 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=33 l=33
 Xc3 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=33 l=33
+Xc4 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=33 l=33
+Xc5 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=33 l=33
 .ends fll_ota
