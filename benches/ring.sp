@@ -124,23 +124,21 @@ let kv_local = (ln(fhigh) - ln($flow))/0.05
 set kv_local = "$&kv_local"
 echo "progress: local K_V from $flow to $&fhigh kHz"
 
-* supply current and run cost with the phase and CLK loads at 200 kHz, 50 to 100 us
+* loaded run at 200 kHz, 300 us, figures from 20 us on
 * Keep the step at or below 10 ns. With longer steps ngspice can cross a whole RCLK edge and the
 * divider's settling in one step, and the divider then misses or adds a toggle.
 echo "progress: loaded run at $vctrl_200k V"
 alter @vc[pwl] = [ 0 $vctrl_200k 1 $vctrl_200k ]
-tran 10n 100u 0 10n
-rusage all
-meas tran iring avg i(vring) from=50u to=100u
-meas tran iclock avg i(vclock) from=50u to=100u
+rusage totaltime
+tran 10n 300u 0 10n
+rusage totaltime
+meas tran iring avg i(vring) from=20u to=300u
+meas tran iclock avg i(vclock) from=20u to=300u
 let ring_na = -iring*1e9
 let total_na = -(iring + iclock)*1e9
-let points_per_us = length(time)/100
+let points_per_us = length(time)/300
 let lo = 0.1*v(vdd_clock)[0]
 let half = 0.5*v(vdd_clock)[0]
-meas tran clk_rise1 when v(clk)=half rise=1 td=50u
-meas tran clk_fall1 when v(clk)=half fall=1 td=clk_rise1
-meas tran clk_rise2 when v(clk)=half rise=2 td=50u
 meas tran ph1_fall when v(ph1)=lo fall=1 td=50u
 meas tran ph2_rise when v(ph2)=lo rise=1 td=ph1_fall
 meas tran ph2_fall when v(ph2)=lo fall=1 td=50u
@@ -150,9 +148,35 @@ let gap_other = (ph1_rise - ph2_fall)*1e9
 if gap_other < gap
   let gap = gap_other
 end
-let duty = 100*(clk_fall1 - clk_rise1)/(clk_rise2 - clk_rise1)
+
+* CLK edges, 24 periods after 20 us
+let count_edges = 25
+let rises = vector(count_edges)
+let falls = vector(count_edges)
+let k = 0
+while k < count_edges
+  let kk = k + 1
+  set kk = "$&kk"
+  meas tran t_rise when v(clk)=half rise=$kk td=20u
+  meas tran t_fall when v(clk)=half fall=1 td=t_rise
+  let rises[k] = t_rise
+  let falls[k] = t_fall
+  let k = k + 1
+end
+let periods = rises[1,count_edges-1] - rises[0,count_edges-2]
+let highs = falls[0,count_edges-2] - rises[0,count_edges-2]
+let period_mean = mean(periods)
+let deviating = mean(abs(periods/period_mean - 1) gt 0.01)*length(periods)
+let duty = 100*mean(highs/periods)
+let duty_min = 100*vecmin(highs/periods)
+let duty_max = 100*vecmax(highs/periods)
+let period_us = period_mean*1e6
 set gap = "$&gap"
 set duty = "$&duty"
+set duty_min = "$&duty_min"
+set duty_max = "$&duty_max"
+set deviating = "$&deviating"
+set period_us = "$&period_us"
 set ring_na = "$&ring_na"
 set total_na = "$&total_na"
 set points_per_us = "$&points_per_us"
@@ -180,6 +204,10 @@ echo "loaded_current_na = $total_na"
 echo "points_per_us = $points_per_us"
 echo "gap_ns = $gap"
 echo "clk_duty_pct = $duty"
+echo "clk_duty_min_pct = $duty_min"
+echo "clk_duty_max_pct = $duty_max"
+echo "clk_period_us = $period_us"
+echo "clk_periods_off_1pct = $deviating"
 echo "edges_at_0p3 = $&edges_held"
 echo "edges_after_raise = $&edges_raised"
 .endc
