@@ -332,9 +332,12 @@ proc fll::locked_frequency {run {window 0.3e-3}} {
 }
 
 # Run lengths: a start near lock, and a start from a locked state
+#
+# Only the nodes of state_nodes carry over, so a warm start still sees the
+# bias and the amplifier settle, and it needs as long as a cold one.
 namespace eval fll {
     variable cold_run 1.3e-3
-    variable warm_run 0.8e-3
+    variable warm_run 1.3e-3
 }
 
 # Settle fll_bias alone and return a starting state for the loop
@@ -365,7 +368,7 @@ proc fll::starting_state {temp vdd} {
         error "ngspice failed on $deck (see $log): $message"
     }
     set figures [read_figures $log {final_vbp final_vbpc final_vbn final_vbnc}]
-    set state [dict create vctrl 0.75 va 0.35 vb 0.35 xbranch.s 0.145]
+    set state [dict create vctrl 0.63 va 0.35 vb 0.35 xbranch.s 0.145]
     foreach node {vbp vbpc vbn vbnc} {
         dict set state $node [dict get $figures final_$node]
     }

@@ -46,5 +46,25 @@ With 6.5 pF of integrator and a ring whose K_V reaches 5 per volt at ss_cold, th
 Divider toggling on wrong edges
 -------------------------------
 
-Driven by the ring, the six-NAND divider of the second clock generator toggled on wrong RCLK edges, so CLK periods came out at 0.5, 1 and 1.5 times the nominal. In the whole loop this gave a frequency that moved by tens of percent from one period to the next and a loop that never locked.
+Driven by the ring, the six-NAND divider of the second clock generator toggled on wrong RCLK edges, so CLK periods came out at 0.5, 1 and 1.5 times the nominal. In the whole loop this gave a frequency that moved by tens of percent from one period to the next and a loop that never locked. Two causes were found. The gates that see RCLK tripped in the wrong order on a slow falling edge, and a time step that crossed the next RCLK edge and was then rejected left the latch's bistable nodes in their other state. Skewing the gates and slowing the latch node fixed it at a 10 ns step but not at the 100 ns step of the loop benches. The divider is now a true single-phase-clock flip-flop, whose nodes are dynamic and have a single solution at each step. Driven by the ring for 300 us at tt it gave 23 CLK periods within 1.3% of each other, the same spread as RCLK.
+
+Ring period wander at long time steps
+-------------------------------------
+
+With the trapezoidal rule and a 100 ns step limit the node before the snap of the fifth ring stage rang from step to step, so the snap fired at a varying point and RCLK periods varied from -5% to +3%. The gear method cut this to about 1.5% in a ring-and-clock bench. In the whole loop at tt the CLK periods of the last 0.5 ms of a trim run still spread by 14% from shortest to longest, while their mean settled within 0.2%. The mean frequency is what the trim and temperature benches use, but the start-up row judges every period, so this spread is still open.
+
+Start state far from lock
+-------------------------
+
+The first trim run starts VCTRL at 0.75 V, while the loop locks near 0.63 V at tt. The frequency first fell to 53 kHz while node S charged, rose to 163 kHz, and settled to 94.6 kHz only after about 1.1 ms, so the first measurement of a trim search (1.0 to 1.3 ms) read 0.6% high. The confirming run starts from the locked state and is not affected.
+
+Loop benches too slow for CI
+----------------------------
+
+One millisecond of the whole loop takes about 16 minutes of CPU at tt with these settings (186,000 time points for 1.3 ms), so the drift, supply, start-up and step benches, which need 5 to 9 ms at each corner and ten mismatch samples for drift, would take many hours. They run outside CI with make long, and their rows stay pending. Fewer fast nodes in the ring and clock generator, and fewer devices in the trim decoder and the bias stacks, are the next steps to bring them back.
+
+Frequency noise estimate
+------------------------
+
+The .noise estimate gives 697 ppm from 1 Hz to 1 kHz against the stretch goal of 100 ppm. The amplifier alone contributes 383 ppm, mostly the flicker noise of its input pair and degeneration diodes referred to V_S of 0.147 V. The branch part (582 ppm) holds the two sources static, so their noise reaches VB - VA, which the swap cancels in the loop, and it reads high.
 
