@@ -56,12 +56,12 @@ With the trapezoidal rule and a 100 ns step limit the node before the snap of th
 Start state far from lock
 -------------------------
 
-The first trim run starts VCTRL at 0.75 V, while the loop locks near 0.63 V at tt. The frequency first fell to 53 kHz while node S charged, rose to 163 kHz, and settled to 94.6 kHz only after about 1.1 ms, so the first measurement of a trim search (1.0 to 1.3 ms) read 0.6% high. The confirming run starts from the locked state and is not affected.
+The first trim run started VCTRL at 0.75 V, while the loop locks near 0.63 V at tt. The frequency first fell to 53 kHz while node S charged, rose to 163 kHz, and settled to 94.6 kHz only after about 1.1 ms, so the first measurement of a trim search (1.0 to 1.3 ms) read 0.6% high. The confirming run started from the final values of VCTRL, VA, VB, S and the four bias lines and lasted 0.8 ms. The other nodes (the amplifier's, the bias core's, the bank's) started at zero, the loop had not settled again by 0.8 ms, and it read 143 kHz at code 27, so the search then chose code 62. ngspice 45 here has no command that writes every node voltage for a later run. VCTRL now starts at 0.63 V, and a confirming run lasts 1.3 ms like the first.
 
 Loop benches too slow for CI
 ----------------------------
 
-One millisecond of the whole loop takes about 16 minutes of CPU at tt with these settings (186,000 time points for 1.3 ms), so the drift, supply, start-up and step benches, which need 5 to 9 ms at each corner and ten mismatch samples for drift, would take many hours. They run outside CI with make long, and their rows stay pending. Fewer fast nodes in the ring and clock generator, and fewer devices in the trim decoder and the bias stacks, are the next steps to bring them back.
+One millisecond of the whole loop takes about 16 minutes of CPU at tt with these settings (186,000 time points for 1.3 ms), so the drift, supply, start-up and step benches, which need 6 to 10 ms at each corner and ten mismatch samples for drift, would take many hours. They run outside CI with make long, and their rows stay pending. Fewer fast nodes in the ring and clock generator, and fewer devices in the trim decoder and the bias stacks, are the next steps to bring them back.
 
 Frequency noise estimate
 ------------------------

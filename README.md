@@ -27,11 +27,11 @@ Figures at the three locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 
 | trim_range_up, trim_range_down | at least 20% | 39.7%, 27.2% | 39.8%, 27.2% | 39.7%, 27.1% | CI | met |
 | bias_startup | at least 1 nA | 2.53 nA | 2.14 nA | 4.43 nA | CI | met |
 | composite_drift (own row) | at most 1.5% | 1.354% | 1.424% | 1.424% | CI | met |
-| drift | within 1.5% | DRIFT_TT | | | make long | pending |
-| trim_overshoot | under 20% | STEP_TT | | | make long | pending |
-| startup_settle | at most 2 ms | not finished | | | make long | pending |
-| supply_sensitivity | at most 1%/V | not run | | | make long | pending |
-| drift_mismatch | within 2% | not run | | | make long | pending |
+| drift | within 1.5% | not run yet | | | make long | pending |
+| trim_overshoot | under 20% | not run yet | | | make long | pending |
+| startup_settle | at most 2 ms | not run yet | | | make long | pending |
+| supply_sensitivity | at most 1%/V | not run yet | | | make long | pending |
+| drift_mismatch | within 2% | not run yet | | | make long | pending |
 | frequency_noise (stretch) | at most 100 ppm | 697 ppm | | | CI | missed, gates nothing |
 | model_agreement, trim_step_model | at most 0.3%, under 1.2% | no model yet | | | | pending |
 
@@ -43,7 +43,7 @@ Every figure above comes from the schematic, with the kit's devices, junction ar
 
 ## Using it
 
-Simulate the oscillator at the typical corner, trim it and print its frequency:
+Simulate the oscillator at the typical corner, trim it and print its frequency (two or three loop simulations of 1.3 ms, about 20 minutes of CPU each):
 
     make sim
 
@@ -69,10 +69,10 @@ The project needs `signoff`, the sign-off command installed on this machine. `si
 
 ## Verification
 
-`signoff/fll.toml` holds the locked rows of the specification (`signoff/fll.limits.toml`, an equal copy of the locked file) and the benches that CI runs: the trim search and the power bench on the whole loop, the trim bank, the bias start-up, the composite resistor and the noise estimate. The loop benches of drift, supply sensitivity, start-up and trim steps are in `tests/long.toml` and run with `make long CORNER=tt` (or ss_cold, ff_hot), because each needs 5 to 9 ms of loop simulation at every corner and one millisecond costs about 16 minutes of CPU. Their rows stay in `signoff/pending` until they run in CI. In a mismatch sample the temperature bench visits only -40, 27 and 125 C, where the drift peaks, to save CPU time.
+`signoff/fll.toml` holds the locked rows of the specification (`signoff/fll.limits.toml`, an equal copy of the locked file) and the benches that CI runs: the trim search and the power bench on the whole loop, the trim bank, the bias start-up, the composite resistor and the noise estimate. The loop benches of drift, supply sensitivity, start-up and trim steps are in `tests/long.toml` and run with `make long CORNER=tt` (or ss_cold, ff_hot), because each needs 6 to 10 ms of loop simulation at every corner and one millisecond costs about 16 minutes of CPU. Their rows stay in `signoff/pending` until they run in CI. In a mismatch sample the temperature bench visits only -40, 27 and 125 C, where the drift peaks, to save CPU time.
 
 Every loop run starts from a state near lock: the bias lines come from a short simulation of fll_bias alone, and VCTRL, VA, VB and node S start at typical values. A trim search simulates code 32, computes the code whose capacitance brings the frequency nearest 100 kHz, and confirms it from the locked state, correcting it once if needed. All simulations use `reltol=1e-4`, `chgtol=1e-16` and the gear method, because the ring's node charges are far below the default charge tolerance and the trapezoidal rule made its period wander.
 
 ## Run time
 
-CI_TIME
+A loop simulation of 1.3 ms takes 1,100 to 1,300 s of CPU on one core of this machine (1,250 s at tt, 1,100 s at ss_cold, with 186,000 time points at tt), so the trim search of one corner takes 40 to 65 minutes. CI runs the three corners and the power bench side by side. CI_WALL
