@@ -21,8 +21,8 @@ Figures at the three locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 
 
 | row | limit | tt | ss_cold | ff_hot | run | status |
 |---|---|---|---|---|---|---|
-| frequency_trimmed, function_typical | 99 to 101 kHz | TRIM_TT | TRIM_SS | TRIM_FF | CI | CI_TRIM_STATUS |
-| power | at most 600 nW | POWER_TT | | | CI | POWER_STATUS |
+| frequency_trimmed, function_typical | 99 to 101 kHz | 95.4 kHz at code 32, trimmed to code 27 | 74.5 kHz at code 32, trimmed to code 4 | not finished | CI | the confirming runs had not finished when this was written |
+| power | at most 600 nW | 424 nW at code 32 | | | loop run at tt | not yet judged in CI |
 | trim_step | under 1.2% | 1.134% | 1.136% | 1.143% | CI | met |
 | trim_range_up, trim_range_down | at least 20% | 39.7%, 27.2% | 39.8%, 27.2% | 39.7%, 27.1% | CI | met |
 | bias_startup | at least 1 nA | 2.53 nA | 2.14 nA | 4.43 nA | CI | met |
@@ -75,4 +75,4 @@ Every loop run starts from a state near lock: the bias lines come from a short s
 
 ## Run time
 
-A loop simulation of 1.3 ms takes 1,100 to 1,300 s of CPU on one core of this machine (1,250 s at tt, 1,100 s at ss_cold, with 186,000 time points at tt), so the trim search of one corner takes 40 to 65 minutes. CI runs the three corners and the power bench side by side. CI_WALL
+A loop simulation of 1.3 ms takes 1,100 to 1,300 s of CPU on one core of this machine (1,250 s at tt, 1,100 s at ss_cold, with 186,000 time points at tt), so the trim search of one corner takes 40 to 65 minutes. CI runs the three corners and the power bench side by side, so its wall time is about two confirming trim searches, near 60 to 90 minutes.
