@@ -68,3 +68,8 @@ Frequency noise estimate
 
 The .noise estimate gives 697 ppm from 1 Hz to 1 kHz against the stretch goal of 100 ppm. The amplifier alone contributes 383 ppm, mostly the flicker noise of its input pair and degeneration diodes referred to V_S of 0.147 V. The branch part (582 ppm) holds the two sources static, so their noise reaches VB - VA, which the swap cancels in the loop, and it reads high.
 
+Trim search not settled (frequency_trimmed, attempt 1)
+------------------------------------------------------
+
+The trim search measures the frequency over the last 0.3 ms of a 1.3 ms loop run. In CI at ss_cold, code 32 read 74.5 kHz, the computed code 4 then read 104.4 kHz instead of 100 kHz, and a third run was needed. At ff_hot code 32 read 144.8 kHz, where the branch alone predicts about 128 kHz, and the search went to code 63, the end of the bank. Each run starts with the amplifier, bias core and bank at zero, so the loop is still moving by a few percent after 1.3 ms. The fix is a start that carries every node of the previous run, or a search inside one transient that changes the code and waits for lock, together with a faster simulation of the ring and clock generator.
+
