@@ -22,7 +22,7 @@ Figures at the three locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 
 | row | limit | tt | ss_cold | ff_hot | run | status |
 |---|---|---|---|---|---|---|
 | frequency_trimmed, function_typical | 99 to 101 kHz | 95.4 kHz at code 32, 101.4 kHz at code 27, then code 28 | 74.5 kHz at code 32, 104.4 kHz at code 4, then code 8 | 144.8 kHz at code 32, then code 63 | CI trim bench | last runs not finished when this was written; frequency_trimmed is pending |
-| power | at most 600 nW | 424 nW at code 32 | | | loop run at tt | not yet judged in CI |
+| power | at most 600 nW | 423 nW at code 27 (235 nA) | | | CI power bench, second run | final run not finished when this was written |
 | trim_step | under 1.2% | 1.134% | 1.136% | 1.143% | CI | met |
 | trim_range_up, trim_range_down | at least 20% | 39.7%, 27.2% | 39.8%, 27.2% | 39.7%, 27.1% | CI | met |
 | bias_startup | at least 1 nA | 2.53 nA | 2.14 nA | 4.43 nA | CI | met |
