@@ -75,4 +75,4 @@ Every loop run starts from a state near lock: the bias lines come from a short s
 
 ## Run time
 
-A loop simulation of 1.3 ms takes 1,100 to 1,300 s of CPU on one core of this machine (1,250 s at tt, 1,100 s at ss_cold, with 186,000 time points at tt), so the trim search of one corner takes 40 to 65 minutes. CI runs the three corners and the power bench side by side, so its wall time is about two confirming trim searches, near 60 to 90 minutes.
+A loop simulation of 1.3 ms takes 1,100 to 2,000 s of CPU on one core of this machine (about 1,470 s at tt, 1,100 s at ss_cold and 2,010 s at ff_hot in CI, with 186,000 time points at tt), so the trim search of one corner takes 40 to 100 minutes. CI runs the three corners and the power bench side by side, so its wall time is that of the slowest trim search, about 75 to 80 minutes, and each of those benches is stopped after 90 minutes.
