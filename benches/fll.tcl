@@ -222,14 +222,13 @@ proc fll::read_figures {path names} {
 #
 # Options: -code, -temp, -vdd, -tstop (s), -ramp (supply rise, s),
 # -state (initial voltages of nodes of fll_top, a dict; the rest start at
-# zero), -steps (list of time code pairs for trim steps), -measure (ngspice
-# meas lines), -figures (names they print). The result holds the figures,
-# the rising clock edges and the final state.
+# zero), -steps (list of time code pairs for trim steps). The result holds
+# the figures, the rising clock edges and the final state.
 proc fll::simulate {tag args} {
     variable root
     variable runs
     set options [dict create code 32 temp [setting TEMP] vdd [setting VDD] tstop 2.5e-3 \
-        ramp 10e-6 state {} steps {} measure {} figures {}]
+        ramp 10e-6 state {} steps {}]
     foreach {key value} $args {
         set name [string trimleft $key -]
         if {![dict exists $options $name]} {
@@ -274,11 +273,7 @@ proc fll::simulate {tag args} {
         "tran 50n $tstop 0 100n uic" \
         "wrdata $wave v(clk)" \
         "meas tran supply_current avg i(vsupply) from=[expr {$tstop - 0.3e-3}] to=$tstop" \
-        {*}$finals
-    foreach line $measure {
-        lappend lines $line
-    }
-    lappend lines ".endc" ".end"
+        {*}$finals ".endc" ".end"
     set channel [open $deck w]
     puts $channel [join $lines \n]
     close $channel
@@ -300,7 +295,7 @@ proc fll::simulate {tag args} {
     foreach node $state_nodes {
         lappend names final_[string map {. _} $node]
     }
-    set figures [read_figures $log [concat $names $figures]]
+    set figures [read_figures $log $names]
     set final {}
     foreach node $state_nodes {
         dict set final $node [dict get $figures final_[string map {. _} $node]]
