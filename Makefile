@@ -36,9 +36,10 @@ crossings:
 	signoff sim tests/crossings.toml composite bias trim_curve branch clockgen ring ota \
 		--corner ss_hot,ff_cold,tt_res_high,tt_res_low --out build/signoff/crossings
 
-# Loop sweeps over temperature and supply, and starts from the rails, outside CI
+# Loop sweeps over temperature and supply, drift without the curvature
+# correction, starts from the rails and after a supply dip, outside CI
 long:
-	signoff sim tests/long.toml temperature_sweep supply_sweep startup_rails tolerance \
+	signoff sim tests/long.toml temperature_sweep temperature_uncorrected supply_sweep startup_rails startup_dip tolerance \
 		--corner $(CORNER) --out build/signoff/long-$(CORNER)
 
 clean:

@@ -15,10 +15,10 @@ namespace eval fll {
     # starts near lock are corrected by that run, a run continued from its
     # own final state is already near lock, and a run after a code change
     # moves by a whole step.
-    variable settle_first 0.35e-3
-    variable settle_cold 0.25e-3
-    variable settle_warm 0.25e-3
-    variable settle_more 0.15e-3
+    variable settle_first 0.25e-3
+    variable settle_cold 0.2e-3
+    variable settle_warm 0.2e-3
+    variable settle_more 0.1e-3
 
     # ring control levels that bracket 200 kHz at every corner
     # The ring needs about 0.9 V at ss, 125 C and 1.62 V.
@@ -35,6 +35,9 @@ namespace eval fll {
     # and a short group in simulation, which doubled their scatter for about
     # 5% less CPU.
     variable solver {klu trtol=10}
+
+    # curvature correction in the loop, off only to measure its effect
+    variable corrected 1
 }
 
 # Read a setting that signoff passes to a command bench
@@ -366,7 +369,8 @@ proc fll::solver_lines {{settings ""}} {
 # Simulate the whole oscillator and return its figures and clock edges
 #
 # Options: -code, -temp, -vdd, -ramp (supply rise in s, from zero, which needs
-# -uic 1; empty for a steady supply), -uic (start from the given voltages
+# -uic 1; empty for a steady supply), -dip (time in s, width in s and level
+# in V of a supply dip with 1 us edges), -uic (start from the given voltages
 # alone, every other node at zero), -state (initial voltages, a dict of full
 # node names such as xdut.vctrl), -steps (list of time code pairs for trim
 # steps), -solver (option lines), -probe (return only the clock phase on at
@@ -382,7 +386,7 @@ proc fll::simulate {tag args} {
     variable target_khz
     variable solver
     set options [dict create code 32 temp [setting TEMP] vdd [setting VDD] tstop "" settle "" \
-        periods "" ramp "" uic 0 state {} steps {} solver $solver probe 0]
+        periods "" ramp "" dip "" uic 0 state {} steps {} solver $solver probe 0]
     foreach {key value} $args {
         set name [string trimleft $key -]
         if {![dict exists $options $name]} {
@@ -413,7 +417,12 @@ proc fll::simulate {tag args} {
     file delete -force $wave $final
 
     # netlist
-    if {$ramp eq ""} {
+    if {$dip ne ""} {
+        lassign $dip from width level
+        set points [list 0 $vdd $from $vdd [expr {$from + 1e-6}] $level \
+            [expr {$from + 1e-6 + $width}] $level [expr {$from + 2e-6 + $width}] $vdd]
+        set supply "vsupply supply 0 pwl([join [lmap point $points {format %.6g $point}]])"
+    } elseif {$ramp eq ""} {
         set supply "vsupply supply 0 dc $vdd"
     } else {
         set supply "vsupply supply 0 pwl(0 0 $ramp $vdd)"
@@ -421,7 +430,7 @@ proc fll::simulate {tag args} {
     set lines [list "fll loop $tag" \
         ".include [setting HEADER]" \
         ".include [setting NETLIST]" \
-        ".include [file join $root spice fll_top.spice]" \
+        ".include [top_netlist]" \
         $supply \
         "rsupply supply vdd 10" \
         "xdut vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 clk fll_top" \
@@ -538,12 +547,45 @@ proc fll::clock_phase {ph1 ph2 vdd} {
     error "no single clock phase is on at the operating point: PH1 $ph1 V, PH2 $ph2 V"
 }
 
+# Path of the oscillator's netlist
+#
+# Without the curvature correction the bench writes a copy of fll_top
+# without its instance into the run folder.
+proc fll::top_netlist {} {
+    variable root
+    variable corrected
+    set product [file join $root spice fll_top.spice]
+    if {$corrected} {
+        return $product
+    }
+    set channel [open $product]
+    set lines [split [read $channel] \n]
+    close $channel
+    set kept [lsearch -all -inline -not -regexp $lines {^xcurvature }]
+    if {[llength $lines] - [llength $kept] != 1} {
+        error "fll_top.spice has no single xcurvature instance to leave out"
+    }
+    set path [file join [setting DIR] fll_top_uncorrected.spice]
+    set channel [open $path w]
+    puts -nonewline $channel [join $kept \n]
+    close $channel
+    return $path
+}
+
+# Line of the curvature correction in a prediction deck, empty when it is off
+proc fll::curvature_line {} {
+    if {$::fll::corrected} {
+        return "xcurvature vdd 0 vbp vbpc vbn vbnc s fll_curvature"
+    }
+    return "* curvature correction left out"
+}
+
 # Operating point of the bias and the branch
 #
-# The bias, branch and clock generator of the prediction start from their
-# operating point, which a standalone op would give without the transient's
-# options, so the point is the first sample of a short transient. The whole
-# oscillator is not used, because at -40 C its operating point with the
+# The bias, branch, curvature correction and clock generator of the
+# prediction start from their operating point, which a standalone op would
+# give without the transient's options, so the point is the first sample of
+# a short transient. The whole oscillator is not used, because at -40 C its operating point with the
 # amplifier's output free put the bias core in a state of almost no current
 # (VBP 1.10 V against 0.79 V locked), which the branch alone does not.
 proc fll::start_point {temp vdd} {
@@ -558,6 +600,7 @@ proc fll::start_point {temp vdd} {
         "vsupply vdd 0 $vdd" \
         "xbias vdd 0 vbp vbpc vbn vbnc fll_bias" \
         "xbranch vdd 0 vbp vbpc ph1 ph2 0 0 0 0 0 trim5 va vb s tap fll_branch" \
+        [curvature_line] \
         "vtrim5 trim5 0 $vdd" \
         "vring rclk 0 0" \
         "xclock vdd 0 rclk ph1 ph2 clk fll_clockgen" \
@@ -750,10 +793,11 @@ proc fll::period_scatter {edges periods} {
 
 # Predict the lock frequency at code 32 from the branch alone
 #
-# fll_bias feeds fll_branch, and fll_clockgen clocks it from a 200 kHz source
-# with 5 ns edges through 1 kOhm, like the ring output. All of branch B's
-# current flows through the switched capacitor, so V_S scales as 1/f and one
-# clock gives the lock frequency f (V_L + e) / V_L, where e = VB - VA once S
+# fll_bias feeds fll_branch and the curvature correction into S, and
+# fll_clockgen clocks the branch from a 200 kHz source with 5 ns edges
+# through 1 kOhm, like the ring output. Branch B's current and the
+# correction flow through the switched capacitor, so V_S scales as 1/f and
+# one clock gives the lock frequency f (V_L + e) / V_L, where e = VB - VA once S
 # has settled and V_L = I (R_H - R_G) = V_S - e is the level of S at lock,
 # read in the last window. S settles in about twelve periods, so e is
 # extrapolated from three windows. S starts at the R_H tap, which lies within
@@ -780,6 +824,7 @@ proc fll::predict {temp vdd start {periods 24} {code 32}} {
         "vsupply vdd 0 $vdd" \
         "xbias vdd 0 vbp vbpc vbn vbnc fll_bias" \
         "xbranch vdd 0 vbp vbpc ph1 ph2 [join $pins] va vb s tap fll_branch" \
+        [curvature_line] \
         "vring ring_drive 0 pulse(0 $vdd 1u 5n 5n [format %.6g [expr {$half - 5e-9}]] [format %.6g [expr {2.0 * $half}]])" \
         "rring ring_drive rclk 1k" \
         "xclock vdd 0 rclk ph1 ph2 clk fll_clockgen" \

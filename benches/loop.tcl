@@ -55,6 +55,12 @@ proc bench_temperature_sweep {} {
     temperature_deviation {-40 0 85 125}
 }
 
+# Drift without the curvature correction, outside CI
+proc bench_temperature_uncorrected {} {
+    set fll::corrected 0
+    temperature_deviation {-40 125}
+}
+
 # Frequency change per volt from 1.62 to 1.98 V at a list of temperatures
 proc supply_sensitivity {temps} {
     set trim [fll::trim]
@@ -146,6 +152,45 @@ proc bench_startup_rails {} {
             [dict get $trim frequency]] settled
         fll::figure settle_vctrl_${name}_ms [expr {1e3 * $settled}]
     }
+}
+
+# Recovery from a supply dip to 0.6 V for 10 us, outside CI
+#
+# The loop locks at the corner's own temperature, the supply dips 20 us into
+# the run, and the figure is the time from the dip's end until every
+# three-period mean stays within 1 % of the locked frequency.
+proc bench_startup_dip {} {
+    set trim [fll::trim]
+    set code [dict get $trim code]
+    set locked [dict get $trim frequency]
+    set state [dict get $trim run state]
+    set temp [fll::setting TEMP]
+    if {$temp != 27} {
+        lassign [fll::near_lock $temp [fll::setting VDD] 12 $code [dict get $trim calibration]] options
+        set run [fll::locked_run dip_start -code $code -settle $fll::settle_cold {*}$options]
+        set locked [dict get $run frequency]
+        set state [dict get $run state]
+    }
+    fll::figure code $code
+    fll::figure locked_khz $locked
+
+    set from 20e-6
+    set width 10e-6
+    set tstop 1.5e-3
+    set run [fll::simulate dip -code $code -temp $temp -tstop $tstop -state $state \
+        -dip [list $from $width 0.6]]
+    set edges [dict get $run edges]
+    set back [expr {$from + $width + 2e-6}]
+    set settled [fll::settle_time [fll::between $edges $back $tstop] $locked 0.01 3]
+    lassign [fll::window_frequency $edges $fll::window_periods] last
+    if {$settled >= [lindex $edges end-1]} {
+        fll::say "dip: still outside 1 % of [format %.3f $locked] kHz at the end of the run ([format %.3f $last] kHz)"
+        set settled $tstop
+    } else {
+        fll::say "dip: within 1 % of [format %.3f $locked] kHz [format %.3f [expr {1e3 * ($settled - $back)}]] ms after the supply returns, [format %.3f $last] kHz at the end"
+    }
+    fll::figure last_khz $last
+    fll::figure recover_ms [expr {1e3 * ($settled - $back)}]
 }
 
 # Four codes toward mid-scale and back, inside the trimmed code's segment

@@ -52,14 +52,14 @@ Xcaspa xa VBPC pa VDD sky130_fd_pr__pfet_01v8 w=5 nf=5 l=2 ad=1.45 as=1.45 pd=12
 Xcaspb OUT VBPC pb VDD sky130_fd_pr__pfet_01v8 w=5 nf=5 l=2 ad=1.45 as=1.45 pd=12.9 ps=12.9  $ matches caspa
 
 * integrator and stabilising zero
-Xzero1 OUT zmid VSS sky130_fd_pr__res_high_po w=0.35 l=6000  $ half of R_Z, zero near 1.3 kHz with C_INT
-Xzero2 zmid INT VSS sky130_fd_pr__res_high_po w=0.35 l=6000  $ other half of R_Z
-Xint1 INT VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5  $ one fifth of C_INT, 10 pF in all
-Xint2 INT VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5  $ C_INT
-Xint3 INT VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5  $ C_INT
-Xint4 INT VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5  $ C_INT
-Xint5 INT VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5  $ C_INT
+Xzero1 OUT zmid VSS sky130_fd_pr__res_high_po w=0.35 l=9000  $ half of R_Z (about 18 MOhm), zero near 1.3 kHz with C_INT
+Xzero2 zmid INT VSS sky130_fd_pr__res_high_po w=0.35 l=9000  $ other half of R_Z
+Xint1 INT VSS sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5  $ one fifth of C_INT, 6.7 pF in all: two thirds of the plan's 10 pF for a faster loop
+Xint2 INT VSS sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5  $ C_INT
+Xint3 INT VSS sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5  $ C_INT
+Xint4 INT VSS sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5  $ C_INT
+Xint5 INT VSS sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5  $ C_INT
 
 * ripple filter
-Xripple OUT VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF, pole near 13 kHz with the zero resistor
+Xripple OUT VSS sky130_fd_pr__cap_mim_m3_1 w=18 l=18  $ 0.67 pF, pole near 13 kHz with the zero resistor
 .ends fll_ota

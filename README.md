@@ -75,7 +75,7 @@ The project needs `signoff`, the sign-off command installed on this machine. `si
 
 `signoff/fll.toml` holds the locked rows of the specification (`signoff/fll.limits.toml`, an equal copy of the locked file) and every bench that CI runs: the loop benches trim, power, temperature, supply, startup and step, and the block benches of the trim bank, the bias start-up, the composite resistor and the noise estimate. The temperature bench also runs in the ten mismatch samples at tt. The planted fault `bias_startup_open` disconnects the start-up pull-down of fll_bias in a copy and must move bias.reference_na below 1 nA.
 
-Every loop bench makes its own trim. It simulates the bias, branch and clock generator alone at code 32, clocked from a 200 kHz source, and computes from VB − VA the code whose capacitance brings the loop nearest 100 kHz, and the level of S at lock. Rings at fixed control levels, one ring and its clock generator a deck, give the level of VCTRL where the ring runs at 200 kHz; the bench steps from 0.62 V up or down until two neighbouring levels bracket 200 kHz, so two decks usually do, and interpolates the frequency, which is nearly linear in the level, between them. The whole loop then starts from its operating point with the bias lines held at the levels of the branch's own operating point, VA = VB and VCTRL held at those levels, and S held where it would be at lock at the start of the clock phase that is on at the operating point (S ripples by about 9% of its level through a period). It runs 0.35 ms to settle and 20 periods to measure, and is corrected once if it misses by more than 0.5%. A window counts as locked when its two halves agree within 0.1%, or within 2.5 standard deviations of the difference of two half-window means when the scatter of the simulator's periods about a straight line is larger. Runs at another temperature or supply start in the same way near their own lock, with the predicted S scaled and the ring's level shifted by what the bench's locked run at 27 C showed (the amplifier's offset and the loop's loads, which the branch prediction leaves out), and settle 0.25 ms. A window that is not locked is continued from its own final state for 0.15 ms and a new window, at most twice. The trim step runs out and back inside one transient from the full state of the trimmed run, written by `wrnodev`. A start-up runs 2.05 ms from zero.
+Every loop bench makes its own trim. It simulates the bias, branch, curvature correction and clock generator alone at code 32, clocked from a 200 kHz source, and computes from VB − VA the code whose capacitance brings the loop nearest 100 kHz, and the level of S at lock. Rings at fixed control levels, one ring and its clock generator a deck, give the level of VCTRL where the ring runs at 200 kHz; the bench steps from 0.62 V up or down until two neighbouring levels bracket 200 kHz, so two decks usually do, and interpolates the frequency, which is nearly linear in the level, between them. The whole loop then starts from its operating point with the bias lines held at the levels of the branch's own operating point, VA = VB and VCTRL held at those levels, and S held where it would be at lock at the start of the clock phase that is on at the operating point (S ripples by about 9% of its level through a period). It runs 0.25 ms to settle and 20 periods to measure, and is corrected once if it misses by more than 0.5%. A window counts as locked when its two halves agree within 0.1%, or within 2.5 standard deviations of the difference of two half-window means when the scatter of the simulator's periods about a straight line is larger. Runs at another temperature or supply start in the same way near their own lock, with the predicted S scaled and the ring's level shifted by what the bench's locked run at 27 C showed (the amplifier's offset and the loop's loads, which the branch prediction leaves out), and settle 0.2 ms. A window that is not locked is continued from its own final state for 0.1 ms and a new window, at most twice. The trim step runs out and back inside one transient from the full state of the trimmed run, written by `wrnodev`. A start-up runs 2.05 ms from zero.
 
 All simulations use `reltol=1e-4`, `chgtol=1e-16` and the gear method, because the ring's node charges are far below the default charge tolerance and the trapezoidal rule made its period wander. The loop runs also use the KLU solver and `trtol=10`, judged against a sparse-solver reference run at the default trtol of 7 (below), and keep their time step under 20 ns, because at 100 ns the ring's periods split into a long and a short group in simulation (Design failures, section Supply sensitivity at ss_cold, attempt 2).
 
