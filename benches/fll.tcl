@@ -6,8 +6,8 @@ namespace eval fll {
     variable runs 0
 
     # whole periods in a measuring window
-    # The simulator's own period spread is about 0.13 % rms at reltol=1e-4, so
-    # 20 periods resolve the mean to about 0.03 %.
+    # The simulator's own period spread is about 0.17 % rms with the loop
+    # runs' settings, so 20 periods resolve the mean to about 0.04 %.
     variable window_periods 20
 
     # settling allowed before a window, by start
@@ -28,13 +28,14 @@ namespace eval fll {
     variable locked_tolerance 0.1
 
     # solver and step control of every loop run
-    # KLU and trtol=10 take about 35% less CPU than the sparse solver at the
-    # default trtol of 7. The tolerance bench compares them on a locked run;
-    # trtol=15 moved the mean by 0.29%. Every loop run also keeps its time
-    # step under 20 ns, because at 100 ns the ring's periods split into a long
-    # and a short group in simulation, which doubled their scatter for about
-    # 5% less CPU.
-    variable solver {klu trtol=10}
+    # KLU, trtol=10 and reltol=3e-4 take about 40% less CPU than the sparse
+    # solver at the default trtol of 7 and reltol=1e-4. The tolerance bench
+    # compares them on a locked run; trtol=15 moved the mean by 0.29% and
+    # reltol=1e-3 by 0.07%. Every loop run also keeps its time step under
+    # 20 ns, because at 100 ns the ring's periods split into a long and a
+    # short group in simulation, which doubled their scatter for about 5% less
+    # CPU.
+    variable solver {klu trtol=10 reltol=3e-4}
 
     # curvature correction in the loop, off only to measure its effect
     variable corrected 1

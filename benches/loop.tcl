@@ -243,18 +243,18 @@ proc bench_step {} {
 
 # Solver and tolerance settings against the sparse reference on one locked run
 #
-# Both runs start from the trimmed run's final state and last 40 periods; the
-# last 30 are compared.
+# Both runs start from the trimmed run's final state and last 100 periods;
+# the last 90 are compared, which resolves the means to about 0.02%.
 proc bench_tolerance {} {
     set trim [fll::trim]
     set code [dict get $trim code]
     set state [dict get $trim run state]
-    set tstop [expr {40 / (1e3 * $fll::target_khz)}]
+    set tstop [expr {100 / (1e3 * $fll::target_khz)}]
     set results {}
     foreach {name solver} [list reference {sparse} chosen $fll::solver] {
         set run [fll::simulate tolerance_$name -code $code -temp 27 -tstop $tstop -state $state -solver $solver]
-        lassign [fll::window_frequency [dict get $run edges] 30] mean
-        set spread [fll::period_spread [dict get $run edges] 30]
+        lassign [fll::window_frequency [dict get $run edges] 90] mean
+        set spread [fll::period_spread [dict get $run edges] 90]
         fll::say "$name ([join $solver]): [format %.4f $mean] kHz, period spread [format %.3f $spread] % rms, [format %.1f [dict get $run seconds]] s"
         fll::figure ${name}_khz $mean
         fll::figure ${name}_spread_pct $spread

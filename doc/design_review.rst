@@ -198,7 +198,9 @@ Before fll_curvature was built, its plan was read by one reader who had no part 
 Loop stability
 --------------
 
-The loop gain is K_V G_M V_S (1 + s R_Z C_INT) / (s C_INT (1 + s/w_S) (1 + s R_Z C_R)) with half a clock period of delay. K_V comes from the ring control levels that each loop bench simulates at 27 C (tt, ss at 1.62 V) and at the corner's own temperature (ss_cold, ff_hot), G_M from the amplifier bench at the corner, V_S from the branch prediction of the same runs, and the S pole w_S = 1/(R_SC C_S) from the switched-capacitor resistance (about 2.9 MOhm at tt) and the hold capacitance with about a third of R_G's body capacitance (37 pF at tt). C_R is the 1 pF ripple capacitor. Resistor and capacitor corners scale R_Z, R_SC, C_INT and C_S.
+The loop gain is K_V G_M V_S (1 + s R_Z C_INT) / (s C_INT (1 + s/w_S) (1 + s R_Z C_R)) with half a clock period of delay. K_V comes from the ring control levels that each loop bench simulates at 27 C (tt, ss at 1.62 V) and at the corner's own temperature (ss_cold, ff_hot), G_M from the amplifier bench at the corner, V_S from the branch prediction of the same runs, and the S pole w_S = 1/(R_SC C_S) from the switched-capacitor resistance (about 2.9 MOhm at tt) and the hold capacitance with about a third of R_G's body capacitance (37 pF at tt). Resistor and capacitor corners scale R_Z, R_SC, C_INT and C_S.
+
+The zero sits close to the S pole, so the loop is nearly an integrator with a crossover of K_V G_M V_S / (2 pi C_INT). C_INT is 6.7 pF, R_Z about 18 MOhm and the ripple capacitor C_R 0.67 pF. The plan's 10 pF, 12 MOhm and 1 pF crossed over at 1.1 to 1.8 kHz, and the loop's settling then set most of CI's simulation time, so C_INT was cut by a third and R_Z and C_R scaled to keep the zero and the ripple pole where they were. The crossover rose by half.
 
 .. list-table::
    :header-rows: 1
@@ -218,26 +220,26 @@ The loop gain is K_V G_M V_S (1 + s R_Z C_INT) / (s C_INT (1 + s/w_S) (1 + s R_Z
      - 144
      - 1.33
      - 1.48
-     - 1.19
-     - 86 deg
-     - 88, 81 deg
+     - 1.82
+     - 82 deg
+     - 86, 74 deg
    * - ss_cold
      - 5.48
      - 0.148
      - 148
      - 1.05
      - 1.17
-     - 1.82
-     - 80 deg
-     - 85, 72 deg
+     - 2.74
+     - 75 deg
+     - 83, 66 deg
    * - ff_hot
      - 2.52
      - 0.162
      - 150
      - 1.68
      - 1.86
-     - 1.13
-     - 87 deg
-     - 88, 83 deg
+     - 1.72
+     - 82 deg
+     - 86, 76 deg
 
-The amplifier bench measures about 7 degrees more lag at 1 kHz than the lumped amplifier model (the top mirror's pole and zero and R_Z's own capacitance), which this table does not include. The step bench's overshoot on transistors is the check of these margins; its figures are in the README. The table was computed before the amplifier took its local bias lines and was not recomputed since; the amplifier bench then read G_M of 0.146, 0.147 and 0.168 uS at tt, ss_cold and ff_hot, and the step bench in CI still overshoots by only 4.7 to 5.6%.
+The margins come from the lumped loop gain above with a 13 kHz ripple pole. K_V, G_M and V_S are the block figures of the design before the amplifier took its local bias lines, after which the amplifier bench read G_M of 0.146, 0.147 and 0.168 uS at tt, ss_cold and ff_hot, so the table was not recomputed. The amplifier bench measures about 7 degrees more lag at 1 kHz than the lumped model (the top mirror's pole and zero and R_Z's own capacitance), and that lag grows with frequency, so the true margins lie below the table. The step bench's overshoot on transistors is the check. With the 10 pF integrator a four-code step overshot by 4.7, 5.6 and 5.5% (tt, ss_cold, ff_hot) in CI. With 6.7 pF it overshot by 5.9% at tt and 8.5% at ss_cold and settled to 10% of the step in 0.20 and 0.18 ms (step bench at reltol 1e-4, runs build/s_tt and build/s_ss_cold of the design branch). A 5 pF integrator with R_Z doubled overshot by 8.1% at tt and 14.4% at ss_cold in the same bench, which was too little margin at ss_cold.

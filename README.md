@@ -77,7 +77,7 @@ The project needs `signoff`, the sign-off command installed on this machine. `si
 
 Every loop bench makes its own trim. It simulates the bias, branch, curvature correction and clock generator alone at code 32, clocked from a 200 kHz source, and computes from VB − VA the code whose capacitance brings the loop nearest 100 kHz, and the level of S at lock. Rings at fixed control levels, one ring and its clock generator a deck, give the level of VCTRL where the ring runs at 200 kHz; the bench steps from 0.62 V up or down until two neighbouring levels bracket 200 kHz, so two decks usually do, and interpolates the frequency, which is nearly linear in the level, between them. The whole loop then starts from its operating point with the bias lines held at the levels of the branch's own operating point, VA = VB and VCTRL held at those levels, and S held where it would be at lock at the start of the clock phase that is on at the operating point (S ripples by about 9% of its level through a period). It runs 0.25 ms to settle and 20 periods to measure, and is corrected once if it misses by more than 0.5%. A window counts as locked when its two halves agree within 0.1%, or within 2.5 standard deviations of the difference of two half-window means when the scatter of the simulator's periods about a straight line is larger. Runs at another temperature or supply start in the same way near their own lock, with the predicted S scaled and the ring's level shifted by what the bench's locked run at 27 C showed (the amplifier's offset and the loop's loads, which the branch prediction leaves out), and settle 0.2 ms. A window that is not locked is continued from its own final state for 0.1 ms and a new window, at most twice. The trim step runs out and back inside one transient from the full state of the trimmed run, written by `wrnodev`. A start-up runs 2.05 ms from zero.
 
-All simulations use `reltol=1e-4`, `chgtol=1e-16` and the gear method, because the ring's node charges are far below the default charge tolerance and the trapezoidal rule made its period wander. The loop runs also use the KLU solver and `trtol=10`, judged against a sparse-solver reference run at the default trtol of 7 (below), and keep their time step under 20 ns, because at 100 ns the ring's periods split into a long and a short group in simulation (Design failures, section Supply sensitivity at ss_cold, attempt 2).
+All simulations use `chgtol=1e-16` and the gear method, because the ring's node charges are far below the default charge tolerance and the trapezoidal rule made its period wander. Block benches run at `reltol=1e-4`. The loop runs and the decks that start them use the KLU solver, `trtol=10` and `reltol=3e-4`, judged against a sparse-solver reference run at `reltol=1e-4` and the default trtol of 7 (below), and keep their time step under 20 ns, because at 100 ns the ring's periods split into a long and a short group in simulation (Design failures, section Supply sensitivity at ss_cold, attempt 2).
 
 Each setting was run for 40 periods from the same locked state at tt (code 28) and compared on the mean frequency and the rms period spread of the last 30 periods. These runs used the loop with the first cut's current-mirror amplifier (given an integrator plate and a zero), the present bias, assist and curvature correction. The CPU column is the time of 0.1 ms of the same loop on a shared machine. `make long` repeats the comparison of the chosen setting on the present design (bench tolerance).
 
@@ -100,6 +100,13 @@ The same comparison was repeated once at the 100 ns step on the design before th
 | sparse solver, trtol 7 (reference) | 100.1380 | | 0.184% | 143 s |
 | KLU, trtol 10 (chosen) | 100.1146 | -0.023% | 0.322% | 115 s |
 | KLU, trtol 10, bypass | 100.3842 | +0.245% | 0.290% | 85 s |
+
+A looser relative tolerance was then compared at tt, code 28, with the tolerance bench (`signoff sim tests/long.toml tolerance --corner tt` on copies of commit 89ba303, with the 10 pF integrator). The reference ran with the sparse solver, trtol 7 and `reltol=1e-4`, the other with KLU, trtol 10 and the looser tolerance, both from the full state of the bench's own trim run. Over 40 periods with the last 30 compared, `reltol=3e-4` read +0.053% and `reltol=1e-3` +0.072% from their references, at about the noise of a 30-period mean (0.03%). The run of 100 periods with the last 90 compared, which resolves the mean to about 0.02%, decided it, and `reltol=3e-4` was taken. Both runs shared the machine with five other decks. The tolerance bench now runs those 100 periods.
+
+| setting | mean (kHz) | from reference | period spread (rms) | CPU for 1 ms |
+|---|---|---|---|---|
+| sparse solver, trtol 7, reltol 1e-4 (reference) | 100.1489 | | 0.144% | 354 s |
+| KLU, trtol 10, reltol 3e-4 (chosen) | 100.1590 | +0.010% | 0.169% | 211 s |
 
 The chosen setting stays within 0.05% of the reference on the mean, but its period spread is 1.7 times the reference's, which widens the noise allowance of the lock test. In the prediction deck the KLU solver took 1.4 s to factor the matrix where the sparse solver took 9.7 s, for the same 12,280 time points.
 
