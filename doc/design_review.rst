@@ -216,30 +216,30 @@ The zero sits close to the S pole, so the loop is nearly an integrator with a cr
      - At 0.6 and 1.6 times the gain
    * - tt
      - 3.47
-     - 0.144
+     - 0.146
      - 144
      - 1.33
      - 1.48
-     - 1.82
+     - 1.84
      - 82 deg
      - 86, 74 deg
    * - ss_cold
      - 5.48
-     - 0.148
+     - 0.147
      - 148
      - 1.05
      - 1.17
-     - 2.74
+     - 2.72
      - 75 deg
      - 83, 66 deg
    * - ff_hot
      - 2.52
-     - 0.162
+     - 0.168
      - 150
      - 1.68
      - 1.86
-     - 1.72
+     - 1.79
      - 82 deg
-     - 86, 76 deg
+     - 86, 75 deg
 
-The margins come from the lumped loop gain above with a 13 kHz ripple pole. K_V, G_M and V_S are the block figures of the design before the amplifier took its local bias lines, after which the amplifier bench read G_M of 0.146, 0.147 and 0.168 uS at tt, ss_cold and ff_hot, so the table was not recomputed. The amplifier bench measures about 7 degrees more lag at 1 kHz than the lumped model (the top mirror's pole and zero and R_Z's own capacitance), and that lag grows with frequency, so the true margins lie below the table. The step bench's overshoot on transistors is the check. With the 10 pF integrator a four-code step overshot by 4.7, 5.6 and 5.5% (tt, ss_cold, ff_hot) in CI. With 6.7 pF it overshot by 5.9% at tt and 8.5% at ss_cold and settled to 10% of the step in 0.20 and 0.18 ms (step bench at reltol 1e-4, runs build/s_tt and build/s_ss_cold of the design branch). A 5 pF integrator with R_Z doubled overshot by 8.1% at tt and 14.4% at ss_cold in the same bench, which was too little margin at ss_cold.
+The margins come from the lumped loop gain above with a 13 kHz ripple pole. G_M is the amplifier bench's figure with the local bias lines (Design failures, section Slow start-up after the assist, attempt 2). K_V and V_S come from the loop benches of the design before that change and were not rerun, and the zero and S pole are those of the 10 pF design, which the cut keeps. The amplifier bench measures about 7 degrees more lag at 1 kHz than the lumped model (the top mirror's pole and zero and R_Z's own capacitance), and that lag grows with frequency, so the true margins lie below the table. The step bench's overshoot on transistors is the check. With the 10 pF integrator a four-code step overshot by 4.7, 5.6 and 5.5% (tt, ss_cold, ff_hot) in CI. With 6.7 pF it overshot by 5.9% at tt and 8.5% at ss_cold and settled to 10% of the step in 0.20 and 0.18 ms (step bench at reltol 1e-4, runs build/s_tt and build/s_ss_cold of the design branch). A 5 pF integrator with R_Z doubled overshot by 8.1% at tt and 14.4% at ss_cold in the same bench, which was too little margin at ss_cold.
