@@ -32,9 +32,10 @@ signoff:
 test: unit signoff
 
 # Block benches at the corner crossings, outside CI
+# Three decks at a time, because every deck's 30 minutes are wall time on a shared machine.
 crossings:
 	signoff sim tests/crossings.toml composite bias trim_curve branch clockgen ring ota \
-		--corner ss_hot,ff_cold,tt_res_high,tt_res_low --out build/signoff/crossings
+		--corner ss_hot,ff_cold,tt_res_high,tt_res_low -j 3 --out build/signoff/crossings
 
 # Loop sweeps over temperature and supply, drift without the curvature
 # correction, starts from the rails and after a supply dip, outside CI

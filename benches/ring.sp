@@ -30,14 +30,15 @@ set num_threads=1
 * truncation-error control and lets the divider toggle on the wrong edge.
 option chgtol=1e-16
 save v(rclk) v(vdd_clock) i(vring) i(vclock) v(ph1) v(ph2) v(clk)
-compose points values 0.25 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.8 0.9 1.0 1.15 1.3 1.63
+compose points values 0.25 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.8 0.9 1.0 1.15 1.25 1.63
 let count = length(points)
 let freq = points*0
 let mid = 0.9
 
 * sweep VCTRL up to VDD - 0.35 V
 * A point counts only with three RCLK rising edges after 12 us, otherwise the ring is stopped.
-* The last point is replaced by VDD - 0.35 V.
+* The last point is replaced by VDD - 0.35 V. The point before it stays below 1.27 V, so the sweep
+* still rises at 1.62 V and the monotonic check compares neighbours in order.
 let k = 0
 while k < count
   let vnow = points[k]
