@@ -112,7 +112,38 @@ The chosen setting stays within 0.05% of the reference on the mean, but its peri
 
 ## Corner crossings
 
-`make crossings` ran the block benches once on this design at ss hot (ss, 1.62 V, 125 C, resistors and capacitors low), ff cold (ff, 1.98 V, -40 C, resistors and capacitors high) and tt with the passives at either extreme (run build/signoff/crossings, schematic). The clock generator divides with a duty of 49.99% and a non-overlap gap of 46 to 118 ns at every crossing. The amplifier keeps a G_M of 0.138 to 0.171 uS, a gain near 76 dB and a PSRR near 77 dB at ss hot and at tt with the passives high and low. The bias starts at every crossing, the slowest being the slow ramp at ss hot (1.07 nA). The bank's largest step is 1.137% to 1.167% except at ss hot, where it is 1.243%, over the 1.2% limit. The branch alone runs at 144.6 kHz at code 32 at ss hot and at 68.7 kHz at ff cold, beyond the bank's range of +39.5% and -27.0%, which is the untrimmable tail the design review foresaw; at tt with the passives high and low it runs at 101.7 and 99.9 kHz. The composite bench failed at the crossings because its R_H had lost a port (mended since, not rerun there), and the ring bench and the amplifier bench at ff cold did not finish within their 30 minutes on the loaded machine. These open cases are listed in `signoff/pending`.
+`make crossings` runs the block benches once at the corner crossings: ss hot (ss, 1.62 V, 125 C, resistors and capacitors low), ff cold (ff, 1.98 V, -40 C, resistors and capacitors high), and tt at 1.8 V and 27 C with the resistors high and the capacitors low (tt_res_high) or the reverse (tt_res_low). The figures below come from the schematic, one `signoff sim` call per bench and crossing (run build/crossings). At 1.62 V the ring bench's last sweep point (VDD - 0.35 V, 1.27 V) came after 1.3 V, so its first run at ss hot reported the sweep as not monotonic. The sweep's second-last point is now 1.25 V, and the rerun at ss hot (run build/crossings/ring-ss_hot-sweep) reports it monotonic with the same figures. The amplifier rows come from a rerun after the integrator was cut to 6.7 pF (run build/crossings-main), which left its DC figures unchanged.
+
+| bench | figure | ss hot | ff cold | tt_res_high | tt_res_low |
+|---|---|---|---|---|---|
+| clockgen | CLK duty (%) | 49.99 | 49.99 | 49.99 | 49.99 |
+| clockgen | non-overlap gap (ns) | 117.6 | 46.1 | 74.0 | 74.0 |
+| ring | VCTRL at 200 kHz (V) | 0.697 | 0.683 | 0.681 | 0.615 |
+| ring | K_V at 200 kHz (1/V) | 2.65 | 3.61 | 3.12 | 3.97 |
+| ring | frequency at VDD - 0.35 V (kHz) | 529.7 | 792.0 | 662.9 | 852.8 |
+| ring | ring current (nA) | 26.0 | 22.8 | 21.9 | 21.9 |
+| ring | loaded CLK duty (%) | 50.04 | 50.01 | 50.03 | 50.05 |
+| ring | RCLK edges after the restart from 0.3 V | 9 | 10 | 10 | 13 |
+| ota | G_M (uS) | 0.175 | 0.133 | 0.140 | 0.153 |
+| ota | DC gain (dB) | 76.7 | 77.0 | 76.7 | 77.3 |
+| ota | PSRR (dB) | 77.7 | 78.2 | 77.7 | 78.3 |
+| ota | supply current (nA) | 77.2 | 42.3 | 56.1 | 56.1 |
+| ota | slew up (V/ms) | 4.49 | 2.13 | 3.45 | 2.72 |
+| ota | unity-gain frequency into the integrator (kHz) | 14.0 | 8.7 | 11.6 | 9.3 |
+| bias | reference, lowest of its starts (nA) | 1.18 | 1.96 | 2.09 | 2.09 |
+| bias | reference after the 100 us ramp (nA) | 3.30 | 2.01 | 2.51 | 2.51 |
+| trim_curve | largest step (%) | 1.243 | 1.137 | 1.167 | 1.149 |
+| trim_curve | range from code 32, up and down (%) | 39.5, 27.0 | 39.8, 27.2 | 39.7, 27.2 | 39.8, 27.2 |
+| branch | frequency at code 32 (kHz) | 144.6 | 68.7 | 101.7 | 99.9 |
+| composite | drift over -40 to 125 C (%) | 1.548 | 1.545 | 1.204 | 1.218 |
+
+Every block works at every crossing, and three results miss a limit. The bank's largest step at ss hot is 1.243%, over the specification's 1.2%. The composite resistor alone drifts 1.548% at ss hot and 1.545% at ff cold, over its own row's 1.5%, because these crossings pair the transistor corner's poly width with the opposite resistor corner and move R_G/R_H at 27 C to 0.617 and 0.573, away from the 0.5835 that the ratio was set for. The branch alone runs at 144.6 kHz at ss hot and 68.7 kHz at ff cold at code 32, beyond the bank's range, which is the untrimmable tail that the design review foresaw. All three are listed in `signoff/pending`.
+
+Note that the bias at ss hot reaches only 1.18 nA 0.9 ms after its 10 ms supply ramp, against 3.30 nA after the 100 us ramp, so it meets bias_startup's 1 nA with little margin there.
+
+At 125 C the kit's nfet model puts about 1 fF on the drain of an off trim switch, in series with its open group (at ss hot codes 1, 2, 4, 8 and 16 each add 1.0 to 1.05 fF less than their cells, at tt_res_high about 0.3 fF less). A code step that opens more switches than it closes therefore grows by about 1 fF for each extra switch. The carry from code 31 to 32 opens the four bit switches, the four grow switches and the offset switch of segment 1 and closes only the offset switch of segment 2, so at ss hot it grows from the nominal 0.98% to 1.243%. Code 23 to 24, which opens four more switches than it closes, reaches 1.20% there.
+
+The ring bench takes 134 to 183 s of wall time at each crossing and the amplifier bench 40 to 134 s, each deck in its own call and up to three at a time. An earlier run of the seven benches in one call, on the design before the amplifier took its local bias lines, left the ring and amplifier benches at ff cold unfinished after their 30 minutes. Commit 3cfa6e9 has the ring, amplifier and bias cells and benches of that run. Its ring deck at ff cold is identical to the present one and finishes alone in 179 s (run build/crossings-old/ring-ff_cold), so the time-out was not the deck's own. The likely cause is the load, because that call started as many decks as the machine has cores on a machine shared with other runs, and each deck's 30 minutes are wall time. `make crossings` now runs three decks at a time. The amplifier of that design took 245 s alone at ff cold (run build/crossings-old/ota-ff_cold), because 311 points of its DC sweeps failed dynamic gmin stepping and fell back to true gmin stepping. The present amplifier converges at every point and takes 40 s.
 
 ## Run time
 
