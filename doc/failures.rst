@@ -218,3 +218,8 @@ State files lost in a folder with capitals
 ------------------------------------------
 
 `.ci/run` on a clone in a `mktemp -d` folder (commit 6eef44c) failed every loop bench with "state file ... trim_28.ic is missing". ngspice's `wrnodev` writes its file under its argument in lower case, so a path with capitals (`/tmp/tmp.PxvbTxZhIz/...`) pointed at a folder that does not exist, while `wrdata` kept the case. Earlier CI runs used clones in lower-case folders and never met it. ngspice now runs in the deck's own folder, and `wrnodev` gets a lower-case file name alone.
+
+Trim step at ss hot
+-------------------
+
+At the ss hot crossing (ss, 1.62 V, 125 C, resistors and capacitors low) the bank bench measured a largest step of 1.243% between codes 31 and 32, and 1.201% between codes 23 and 24 (run build/crossings/trim_curve-ss_hot). Every code that closes a switch there added 1.0 to 1.05 fF less than its cells, because an off switch of L=1 um carries about 1 fF on its drain at 125 C in the kit's model, in series with its open group. The carry from code 31 to 32 opens nine switches and closes one, so it gained about eight of those. Switches of L=2 um made it worse (1.597%) and shorter ones better (1.187% at 0.5 um), in the bank bench at ss hot (runs build/exp/build/l2-ss_hot and build/exp/build/L0.5-ss_hot). The trim switches are now of minimum length, and the largest step is 1.136 to 1.149% at the three locked corners and the four crossings (run build/bank-switch).

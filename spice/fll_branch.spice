@@ -223,9 +223,12 @@ xc6 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends fll_branch_hold
 
 * trim switch
-* L=1 keeps the off leakage of a floating bottom plate small at 125 C.
+* Minimum length, because an off switch of L=1 puts about 1 fF on its bottom plate at 125 C, and the
+* carry from code 31 to 32 opens eight more switches than it closes (a 1.24% step in the bank bench
+* at ss hot). At W=0.42 the off current at 125 C is about the same at either length (7 to 26 pA at
+* 0.3 to 0.6 V, one switch at ss and ff).
 .subckt fll_branch_switch DRAIN GATE SOURCE VSS
-mswitch DRAIN GATE SOURCE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+mswitch DRAIN GATE SOURCE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends fll_branch_switch
 
 * bank unit cell, 28.9 fF

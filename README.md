@@ -112,7 +112,7 @@ The chosen setting stays within 0.05% of the reference on the mean, but its peri
 
 ## Corner crossings
 
-`make crossings` runs the block benches once at the corner crossings: ss hot (ss, 1.62 V, 125 C, resistors and capacitors low), ff cold (ff, 1.98 V, -40 C, resistors and capacitors high), and tt at 1.8 V and 27 C with the resistors high and the capacitors low (tt_res_high) or the reverse (tt_res_low). The figures below come from the schematic, one `signoff sim` call per bench and crossing (run build/crossings). At 1.62 V the ring bench's last sweep point (VDD - 0.35 V, 1.27 V) came after 1.3 V, so its first run at ss hot reported the sweep as not monotonic. The sweep's second-last point is now 1.25 V, and the rerun at ss hot (run build/crossings/ring-ss_hot-sweep) reports it monotonic with the same figures. The amplifier rows come from a rerun after the integrator was cut to 6.7 pF (run build/crossings-main), which left its DC figures unchanged.
+`make crossings` runs the block benches once at the corner crossings: ss hot (ss, 1.62 V, 125 C, resistors and capacitors low), ff cold (ff, 1.98 V, -40 C, resistors and capacitors high), and tt at 1.8 V and 27 C with the resistors high and the capacitors low (tt_res_high) or the reverse (tt_res_low). The figures below come from the schematic with the earlier trim switches of L=1 um, one `signoff sim` call per bench and crossing (run build/crossings). The bank with the present switches is given further down. At 1.62 V the ring bench's last sweep point (VDD - 0.35 V, 1.27 V) came after 1.3 V, so its first run at ss hot reported the sweep as not monotonic. The sweep's second-last point is now 1.25 V, and the rerun at ss hot (run build/crossings/ring-ss_hot-sweep) reports it monotonic with the same figures. The amplifier rows come from a rerun after the integrator was cut to 6.7 pF (run build/crossings-main), which left its DC figures unchanged.
 
 | bench | figure | ss hot | ff cold | tt_res_high | tt_res_low |
 |---|---|---|---|---|---|
@@ -137,11 +137,23 @@ The chosen setting stays within 0.05% of the reference on the mean, but its peri
 | branch | frequency at code 32 (kHz) | 144.6 | 68.7 | 101.7 | 99.9 |
 | composite | drift over -40 to 125 C (%) | 1.548 | 1.545 | 1.204 | 1.218 |
 
-Every block works at every crossing, and three results miss a limit. The bank's largest step at ss hot is 1.243%, over the specification's 1.2%. The composite resistor alone drifts 1.548% at ss hot and 1.545% at ff cold, over its own row's 1.5%, because these crossings pair the transistor corner's poly width with the opposite resistor corner and move R_G/R_H at 27 C to 0.617 and 0.573, away from the 0.5835 that the ratio was set for. The branch alone runs at 144.6 kHz at ss hot and 68.7 kHz at ff cold at code 32, beyond the bank's range, which is the untrimmable tail that the design review foresaw. All three are listed in `signoff/pending`.
+Every block works at every crossing, and three results miss a limit. The bank's largest step at ss hot was 1.243%, over the specification's 1.2%, and minimum-length trim switches bring it to 1.144% (below). The composite resistor alone drifts 1.548% at ss hot and 1.545% at ff cold, over its own row's 1.5%, because these crossings pair the transistor corner's poly width with the opposite resistor corner and move R_G/R_H at 27 C to 0.617 and 0.573, away from the 0.5835 that the ratio was set for. The branch alone runs at 144.6 kHz at ss hot and 68.7 kHz at ff cold at code 32, beyond the bank's range, which is the untrimmable tail that the design review foresaw. These two are listed in `signoff/pending`.
 
 Note that the bias at ss hot reaches only 1.18 nA 0.9 ms after its 10 ms supply ramp, against 3.30 nA after the 100 us ramp, so it meets bias_startup's 1 nA with little margin there.
 
 At 125 C the kit's nfet model puts about 1 fF on the drain of an off trim switch, in series with its open group (at ss hot codes 1, 2, 4, 8 and 16 each add 1.0 to 1.05 fF less than their cells, at tt_res_high about 0.3 fF less). A code step that opens more switches than it closes therefore grows by about 1 fF for each extra switch. The carry from code 31 to 32 opens the four bit switches, the four grow switches and the offset switch of segment 1 and closes only the offset switch of segment 2, so at ss hot it grows from the nominal 0.98% to 1.243%. Code 23 to 24, which opens four more switches than it closes, reaches 1.20% there.
+
+The trim switches are therefore of minimum length (L=0.15 um). At W=0.42 um the kit's model gives them a much smaller off capacitance at 125 C, and about the same off current at 125 C as at L=1 um (7 to 26 pA at 0.3 to 0.6 V, one switch at ss and ff). The cells of every code are unchanged. The bank bench then gives the figures below at the locked corners and the crossings (run build/bank-switch), against 1.157%, 1.136% and 1.189% at tt, ss_cold and ff_hot before the change (run build/bank-base). The branch at code 32 moves by at most 0.12% (144.8, 68.7, 101.7 and 99.9 kHz at ss hot, ff cold, tt_res_high and tt_res_low). `make crossings` then ran all seven benches at the four crossings with these switches, three decks at a time, in 406 s (run build/signoff/crossings) and gave the same figures as both tables, apart from the amplifier's slew and unity-gain frequency, which it took before the integrator was cut to 6.7 pF. The loop benches were not rerun with these switches, so the figures under Results predate them.
+
+| corner | largest step (%) | between codes | range from code 32, up and down (%) |
+|---|---|---|---|
+| tt | 1.136 | 19 and 20 | 39.8, 27.2 |
+| ss_cold | 1.136 | 17 and 18 | 39.8, 27.2 |
+| ff_hot | 1.149 | 19 and 20 | 39.7, 27.2 |
+| ss hot | 1.144 | 19 and 20 | 39.7, 27.2 |
+| ff cold | 1.137 | 17 and 18 | 39.8, 27.2 |
+| tt_res_high | 1.140 | 19 and 20 | 39.8, 27.2 |
+| tt_res_low | 1.136 | 17 and 18 | 39.8, 27.2 |
 
 The ring bench takes 134 to 183 s of wall time at each crossing and the amplifier bench 40 to 134 s, each deck in its own call and up to three at a time. An earlier run of the seven benches in one call, on the design before the amplifier took its local bias lines, left the ring and amplifier benches at ff cold unfinished after their 30 minutes. Commit 3cfa6e9 has the ring, amplifier and bias cells and benches of that run. Its ring deck at ff cold is identical to the present one and finishes alone in 179 s (run build/crossings-old/ring-ff_cold), so the time-out was not the deck's own. The likely cause is the load, because that call started as many decks as the machine has cores on a machine shared with other runs, and each deck's 30 minutes are wall time. `make crossings` now runs three decks at a time. The amplifier of that design took 245 s alone at ff cold (run build/crossings-old/ota-ff_cold), because 311 points of its DC sweeps failed dynamic gmin stepping and fell back to true gmin stepping. The present amplifier converges at every point and takes 40 s.
 
