@@ -214,6 +214,13 @@ Start point in a low-current state at -40 C
 
 The loop benches took the bias lines, the clock phase and the R_H tap from an operating point of the whole oscillator with the amplifier's output free. At tt and -40 C (temperature bench with `signoff sim`, run build/t4, and its decks rerun by hand with changes) that operating point had the bias core almost off (VBP 1.103 V and VBN 0.260 V against 0.794 and 0.505 V locked, the R_H tap at 0.6 mV), with and without the start-up assist held on and with node-set hints at the locked levels. The branch prediction then started S from 0.6 mV and overestimated the level of S at lock by about 4%, and the phase it reported (PH2) was not the phase of the loop's own operating point (PH1), so the -40 C run started 5% fast. The same operating point with S, VA, VB and the integrator held near lock, and the branch, bias and clock generator alone, both find the bias on. The start point is now taken from the branch alone and fails when the R_H tap is below 30 mV, and the phase comes from a 2 ns run of the loop's own operating point. At ss_cold and -40 C (temperature bench, run build/t5) the branch prediction, started with node-set hints at the start point's bias levels, still found the low state (VA at 2 mV), predicted S at lock as -7.5 mV, and the loop run that followed ran at less than half its frequency. The prediction and the loop runs now hold the bias lines at the start point's levels for their operating point, and a prediction with VA under 30 mV fails. That the whole oscillator has an operating point with the bias core almost off at -40 C is a second DC state that the bias start-up does not remove. It is listed as open in `signoff/pending`.
 
+Bias core near off after a slow supply ramp
+-------------------------------------------
+
+The low-current operating point of the whole oscillator at -40 C is not a DC solution. Newton's method fails on the whole top, and ngspice then takes the last point of a 10 us transient as the operating point. That fallback also gives a core near off at tt and 27 C, and one above its current at tt and ff at 125 C, while at ff and 27 C Newton's method converges to the normal state (decks build/lowstate/op_*). Without the ring and the clock generator, Newton's method finds the normal state at tt and -40 C, and a sweep of VBP with every other node solved finds no other state at tt and ss at -40 C, at tt at 27 and 125 C, and at ff at 125 C, with the amplifier's start-up ties open or closed (decks build/lowstate/cut_* and core_*).
+
+The near-off region still traps the core. Above its normal level, VBP is pulled back by only 2 to 7 pA at -40 C, no more than ngspice's gmin, and the start-up is off there, because a core at a few picoamperes already holds gs within about 0.35 V of VBP, or above it during a slow ramp. From the fallback's state, the core without the ring comes up after 79 ms at tt and 94 ms at ss, and after 0.87 s and 0.98 s with gmin at 1e-15 (decks build/lowstate/slow_*_m40_long*). A 100 ms supply ramp at -40 C leaves the core near off 100 ms after the supply has settled, at tt and at ss (VBP 1.02 and 0.89 V against 0.79 and 0.60 V, with START still high), and after a 10 ms ramp at tt it needs 5 ms more. Ramps of 1 us to 1 ms come up within the ramp. Supply dips at tt and -40 C to 0 to 1.2 V, for 10 us or 1 ms, all recover, but up to 9.7 ms after the supply returns (0.3 V for 1 ms). While START is high, the ties hang the fold sinks' gates on VBN and slow the escape about six times, but with them open the core still needs 151 ms. Tying the start-up pfet's well to its source shortened the escape at tt to 0.32 s, left it unchanged at ss, and raised the supply current at ff and 125 C from 181 to 216 nA, so it was dropped. The start-up has to sense the core's current instead of gs against VBP, and that change is still open.
+
 State files lost in a folder with capitals
 ------------------------------------------
 
