@@ -47,7 +47,7 @@ What is still open, with its figure and reason, is `signoff/pending`, which CI p
 
 ## Using it
 
-Simulate the oscillator at the typical corner, trim it and print its frequency (two branch predictions, two ring decks and one loop run of 0.55 ms, whose CPU the section Run time gives; the bench log `build/signoff/sim/spec/trim/tt_temp_27/command.log` shows each step as it runs):
+Simulate the oscillator at the typical corner, trim it and print its frequency (two branch predictions, two ring decks and one loop run of 0.45 ms, whose CPU the section Run time gives; the bench log `build/signoff/sim/spec/trim/tt_temp_27/command.log` shows each step as it runs):
 
     make sim
 
