@@ -796,7 +796,8 @@ proc fll::period_scatter {edges periods} {
 #
 # fll_bias feeds fll_branch and the curvature correction into S, and
 # fll_clockgen clocks the branch from a 200 kHz source with 5 ns edges
-# through 1 kOhm, like the ring output. Branch B's current and the
+# through 1 kOhm and two inverters of the ring's output size, because at ff
+# and 1.98 V the divider passed every edge of the source alone. Branch B's current and the
 # correction flow through the switched capacitor, so V_S scales as 1/f and
 # one clock gives the lock frequency f (V_L + e) / V_L, where e = VB - VA once S
 # has settled and V_L = I (R_H - R_G) = V_S - e is the level of S at lock,
@@ -827,7 +828,12 @@ proc fll::predict {temp vdd start {periods 24} {code 32}} {
         "xbranch vdd 0 vbp vbpc ph1 ph2 [join $pins] va vb s tap fll_branch" \
         [curvature_line] \
         "vring ring_drive 0 pulse(0 $vdd 1u 5n 5n [format %.6g [expr {$half - 5e-9}]] [format %.6g [expr {2.0 * $half}]])" \
-        "rring ring_drive rclk 1k" \
+        "rring ring_drive ring_in 1k" \
+        "xbuffer_p ring_mid ring_in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42" \
+        "xbuffer_n ring_mid ring_in 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42" \
+        "xdriver_p rclk ring_mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42" \
+        "xdriver_n rclk ring_mid 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42" \
+        "cw_rclk rclk 0 10f" \
         "xclock vdd 0 rclk ph1 ph2 clk fll_clockgen" \
         "cload clk 0 50f" \
         "cinputs va vb 0.2p" \

@@ -230,3 +230,13 @@ Trim step at ss hot
 -------------------
 
 At the ss hot crossing (ss, 1.62 V, 125 C, resistors and capacitors low) the bank bench measured a largest step of 1.243% between codes 31 and 32, and 1.201% between codes 23 and 24 (run build/crossings/trim_curve-ss_hot). Every code that closes a switch there added 1.0 to 1.05 fF less than its cells, because an off switch of L=1 um carries about 1 fF on its drain at 125 C in the kit's model, in series with its open group. The carry from code 31 to 32 opens nine switches and closes one, so it gained about eight of those. Switches of L=2 um made it worse (1.597%) and shorter ones better (1.187% at 0.5 um), in the bank bench at ss hot (runs build/exp/build/l2-ss_hot and build/exp/build/L0.5-ss_hot). The trim switches are now of minimum length, and the largest step is 1.136 to 1.149% at the three locked corners and the four crossings (run build/bank-switch).
+
+Supply sensitivity at ff_hot after the faster loop
+--------------------------------------------------
+
+In the CI run of commit bd673c1 the supply bench at ff_hot read 100.291 kHz at 1.62 V and 99.899 kHz at 1.98 V at 125 C, -1.088 %/V against the limit of 1 %/V. The 1.98 V point was a measurement. Its branch prediction reported VB - VA settling to -78.6 mV and a lock near 49.7 kHz at code 58, because the clock generator in that deck passed every edge of the bench's 200 kHz source, so the branch was clocked at twice the rate and S kept falling. The level of S taken from it was 6% low (156 against 165.5 mV in the locked window), the loop started 2.6% slow, and after the 0.2 ms of settling its window still rose by 0.26% between halves, inside the lock test's allowance of 0.36% at that period scatter. The same prediction had failed in the CI run of commit e813b09 (-79.7 mV), where the slower loop's window missed the allowance and was continued. The prediction now drives the clock generator through two inverters of the ring's output size.
+
+Divider at ff with a bench clock
+--------------------------------
+
+Driven by a 200 kHz pulse with 5 ns edges through 1 kOhm, the clock generator at ff, 1.98 V and 125 C toggles CLK on every RCLK edge instead of every second one (clock generator bench through a scratch configuration, run build/ck, with CLK rising at 22.0 and 27.0 us). Edges of 30 ns and a temperature of 85 C fail the same way, and so does one minimum inverter between the source and RCLK. Two minimum inverters, whose output edge is far sharper, make it divide (decks run by hand from the same folder). In the oscillator RCLK comes from the ring's snap stage and output inverter, and every loop run at ff_hot in CI locked with the ring near 200 kHz and CLK near 100 kHz. How much edge rate the divider needs at ff was not measured, so its margin is listed in `signoff/pending`.
