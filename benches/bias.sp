@@ -1,5 +1,9 @@
 fll_bias start-up and reference current
 .include ../spice/fll_bias.spice
+.include ../spice/fll_branch.spice
+.include ../spice/fll_ota.spice
+.include ../spice/fll_assist.spice
+.include ../spice/fll_curvature.spice
 
 .param vdd=1.8
 .param trise=100u
@@ -16,11 +20,25 @@ xbias vddcell 0 vbp vbpc vbn vbnc fll_bias
 * lines preset for one start, zero for the others
 .ic v(vbp)={pvbp} v(vbpc)={pvbpc} v(vbn)={pvbn} v(vbnc)={pvbnc}
 
-* consumer gates: 50 unit pfets and cascodes, 20 unit nfets and cascodes
-xlbp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=8 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xlbpc vdd vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xlbn 0 vbn 0 0 sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xlbnc 0 vbnc 0 0 sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* consumers as in fll_top during a start, without the ring
+* The amplifier's START ties hang its fold sinks on VBN until the assist releases, which
+* is the heaviest load the core meets. The branch sources and the curvature correction
+* drive fixed levels near their lock values.
+xota vdd 0 vbp vbpc vbn vbnc branch branch out int start fll_ota
+xassist vdd 0 vbp vbn int s s start fll_assist
+xsource1 vdd vbp vbpc branch fll_branch_source
+xsource2 vdd vbp vbpc branch fll_branch_source
+xcurvature vdd 0 vbp vbpc vbn vbnc s fll_curvature
+vbranch branch 0 0.35
+vs s 0 0.15
+
+* estimated wire loads
+cwire_vbp vbp 0 20f
+cwire_vbpc vbpc 0 20f
+cwire_vbn vbn 0 10f
+cwire_vbnc vbnc 0 10f
+cwire_start start 0 5f
+cwire_int int 0 5f
 
 * cascoded unit copies, drains at the opposite rail
 xpu pu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -114,16 +132,39 @@ option temp=-40
 tran 1u 3.1m 0 5u uic
 meas tran ip_cold_before avg i(vpmeas) from=1.4m to=1.5m
 meas tran ip_cold avg i(vpmeas) from=3.0m to=3.1m
+set cold_before = "$&ip_cold_before"
+set cold = "$&ip_cold"
 echo "progress: dip at -40 C done"
+
+* 10 ms ramp at -40 C
+* Near off, the core at -40 C is pulled back by only a few picoamperes, so a slow
+* ramp there can leave it off long after the supply has settled.
+alterparam trise=10m
+alterparam tdip=1
+reset
+option temp=-40
+tran 10u 11m 0 20u uic
+meas tran ip_slow_cold avg i(vpmeas) from=10.9m to=11m
+set slow_cold = "$&ip_slow_cold"
+echo "progress: 10 ms ramp at -40 C done"
+
+* 100 ms ramp at -40 C, a robustness case outside the worst
+alterparam trise=100m
+reset
+option temp=-40
+tran 100u 101m 0 100u uic
+meas tran ip_long_cold avg i(vpmeas) from=100.9m to=101m
+set long_cold = "$&ip_long_cold"
+echo "progress: 100 ms ramp at -40 C done"
 
 * worst of all starts
 let fast = $fast * 1e9
 let slow = $slow * 1e9
 let preset = $preset * 1e9
 let dip_hot = $hot * 1e9
-let dip_cold = ip_cold * 1e9
+let dip_cold = $cold * 1e9
 let before_hot = $hot_before * 1e9
-let before_cold = ip_cold_before * 1e9
+let before_cold = $cold_before * 1e9
 let ref = fast
 if slow < ref
   let ref = slow
@@ -137,6 +178,11 @@ end
 if dip_cold < ref
   let ref = dip_cold
 end
+let slow_cold = $slow_cold * 1e9
+if slow_cold < ref
+  let ref = slow_cold
+end
+let long_cold = $long_cold * 1e9
 
 let unit_n = $unit_n * 1e9
 let supply = $supply * 1e9
@@ -146,6 +192,8 @@ echo "reference_slow_na = $&slow"
 echo "reference_preset_hot_na = $&preset"
 echo "reference_dip_hot_na = $&dip_hot"
 echo "reference_dip_cold_na = $&dip_cold"
+echo "reference_slow_cold_na = $&slow_cold"
+echo "reference_ramp_100ms_cold_na = $&long_cold"
 echo "before_dip_hot_na = $&before_hot"
 echo "before_dip_cold_na = $&before_cold"
 echo "unit_p_na = $&slow"
