@@ -221,6 +221,23 @@ The low-current operating point of the whole oscillator at -40 C is not a DC sol
 
 The near-off region still traps the core. Above its normal level, VBP is pulled back by only 2 to 7 pA at -40 C, no more than ngspice's gmin, and the start-up is off there, because a core at a few picoamperes already holds gs within about 0.35 V of VBP, or above it during a slow ramp. From the fallback's state, the core without the ring comes up after 79 ms at tt and 94 ms at ss, and after 0.87 s and 0.98 s with gmin at 1e-15 (decks build/lowstate/slow_*_m40_long*). A 100 ms supply ramp at -40 C leaves the core near off 100 ms after the supply has settled, at tt and at ss (VBP 1.02 and 0.89 V against 0.79 and 0.60 V, with START still high), and after a 10 ms ramp at tt it needs 5 ms more. Ramps of 1 us to 1 ms come up within the ramp. Supply dips at tt and -40 C to 0 to 1.2 V, for 10 us or 1 ms, all recover, but up to 9.7 ms after the supply returns (0.3 V for 1 ms). While START is high, the ties hang the fold sinks' gates on VBN and slow the escape about six times, but with them open the core still needs 151 ms. Tying the start-up pfet's well to its source shortened the escape at tt to 0.32 s, left it unchanged at ss, and raised the supply current at ff and 125 C from 181 to 216 nA, so it was dropped. The start-up has to sense the core's current instead of gs against VBP, and that change is still open.
 
+Bias start-up that senses the core's current
+--------------------------------------------
+
+The bias bench now loads the core as fll_top does during a start: the amplifier with its START ties and local lines, the assist with the timer that drives START, and the branch sources and the curvature correction into fixed levels. It also starts from a 10 ms ramp at -40 C, and it prints a 100 ms ramp at -40 C as a figure of its own (reference_ramp_100ms_cold_na). With the start-up that compared gs with VBP it read 0.037, 0.042 and 0.097 nA at tt, ss_cold and ff_hot (runs build/bench0_tt, build/bench0_ss_cold and build/bench0_ff_hot). The 10 ms ramp left 0.36 nA at tt and 27 C, and the 100 ms ramp at -40 C left 0.025, 0.025 and 0.008 nA.
+
+The start-up now senses the core's current. A unit nfet at VBN, in series with a switch at gs, holds node RUN low against the current of a stack of eight native devices with their gates at VSS, mirrored one to one. The stack draws about 6 pA at 27 C and 0.2 nA at ff and 125 C, and once the core runs the sense carries only that. While RUN is high, nsu pulls VBP down to an lvt threshold above VSS. A 72 fF capacitor from VDD lifts RUN whenever the supply rises, so a start from zero or a return from a dip to 0.9 V or lower trips the kick unless the sense still holds RUN down, and the kick lets go only after the sense has drawn about 0.1 pC out of it and the gates on RUN. The kick must hold that long, because a kick released at the first picoamperes of the sense would leave the core in the same slow climb. Two earlier versions failed. With VBP pulled to VSS at ss and -40 C, pmb fell into triode and the kick never let go (970 nA in the bias bench at ss_cold, run build/b1_ss_cold). A hold fed by a copy of the kick current latched in the operating point of any deck that sets the bias lines with ``.ic``, so the branch prediction of the loop benches started with the kick on (hand deck build/su/pred_hold.sp, the startup bench's prediction at tt with that version).
+
+Once the core runs, RUN sits within 2.3 mV of VSS and k within 0.2 uV at tt, ss and ff, at -40, 27 and 125 C and at 1.62 and 1.98 V, and the kick lets go 85 to 277 us after the start of a 100 us ramp (hand decks build/su/st_*). The bias draws 7.474 nA at tt against 7.452 nA before. The old start-up pulled VBP up at 125 C through psu, so the unit current there is now 1.3 to 2.3% higher at the three processes, and within 0.15% of its old value at -40 and 27 C (hand decks build/su/st_* and build/su/stold_*).
+
+With `signoff sim` on the final netlist, the bias bench reads 2.100, 2.104 and 1.978 nA at tt, ss_cold and ff_hot (runs build/bias_tt, build/bias_ss_cold and build/bias_ff_hot), with 2.100, 2.145 and 1.976 nA after the 100 ms ramp at -40 C. At the crossings it reads 2.111, 1.976, 2.100 and 2.100 nA at ss_hot, ff_cold, tt_res_high and tt_res_low (run build/crossings_bias). The planted fault bias_startup_open now moves the drain of the new nsu, and in a patched copy every start stays off (0.0019 to 0.0024 nA at the three corners).
+
+Hand decks of the oscillator without the ring, built on the decks of the previous section, check the escape (build/escape). From the near-off state at tt and 27 C, from the same state run at 125 C at tt and ff, and from the near-off state at tt and -40 C run at ff, the kick lets go within 2 to 43 us, with the amplifier's ties closed or open, and the lines stand at their final levels 1 ms later. Ramps of 100 us to 100 ms at -40 C at tt and ss, and dips at tt and -40 C to 0 to 1.2 V for 10 us or 1 ms, leave VBP within 3.3 mV of its final level 0.5 to 1 ms after the supply settles.
+
+A near-off state at -40 C with a steady supply is not escaped. There the sense carries about 0.1 pA, as much as the native stack (0.11 pA at tt and 0.03 pA at ss with gmin at 1e-15). With gmin at 1e-12 the junction conductances lift RUN, and the kick starts at once and lets go within 6 to 93 us. With gmin at 1e-15, RUN stays low and the core is still near off after 20 ms at tt and ss, with the ties closed or open. No fixed pull-up can cover both ends, because the native current falls by about 6,600 from ff and 125 C to ss and -40 C (hand decks build/su/natg_*). With RUN forced low in a near-off state, the kick fired after 13 ms at tt and 27 C, and at 125 C the core came up by itself after 2 to 4 ms at tt and ff, before the native current had lifted RUN. RUN is low only after the core has run, and every dip and ramp that was run lifted it again through the capacitor, so reaching that state needs the core to fall near off without a supply dip deep enough to trip the kick on its return. No such sequence is known, but none was searched for.
+
+With `signoff sim` the startup bench settles within 1% after 1.165, 1.323 and 0.933 ms at tt, ss_cold and ff_hot (runs build/startup_tt, build/startup_ss_cold and build/startup_ff_hot, codes 28, 8 and 58). The trim, temperature, supply and step benches were not run with the new start-up, so drift with it is not checked, and no mismatch sample was run.
+
 State files lost in a folder with capitals
 ------------------------------------------
 

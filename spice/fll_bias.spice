@@ -38,15 +38,41 @@ Xnf VDD VBP VBPC VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58
 Xnfs VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ longest length in the bins, 0.4 I_UNIT
 
 * start-up
-* While the core is off, psu lifts k and nsu pulls VBP down. Once the core runs, gs is
-* never more than 0.45 V below VBP, so psu is off and nk1 and nk2 hold k at VSS. The
-* pull-down needs gs as well as VBN, so a VBN left high by a brown-out cannot hold the
-* start-up off.
+* A copy of the core's nfet current holds RUN low against a native stack of a few
+* picoamperes at 27 C. While RUN is high, k is high and nsu pulls VBP down. The copy
+* needs gs as well as VBN, so a VBN left high by a brown-out reads as off.
+Xsenseguard run gs sense VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ off while gs is low, whatever VBN holds
+Xsense sense VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit sink, it carries only what the pull-up supplies
+
+* native pull-up
+* The gates sit at VSS, so the stack draws about 6 pA at 27 C and 0.2 nA at ff and 125 C,
+* far under the copy once the core runs. Below 27 C it is too weak to lift RUN quickly,
+* so a start relies on Xarm there.
+Xnative1 pull VSS native1 VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ longest native bin, eight in series
+Xnative2 native1 VSS native2 VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ series stack
+Xnative3 native2 VSS native3 VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ series stack
+Xnative4 native3 VSS native4 VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ series stack
+Xnative5 native4 VSS native5 VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ series stack
+Xnative6 native5 VSS native6 VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ series stack
+Xnative7 native6 VSS native7 VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ series stack
+Xnative8 native7 VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ series stack
+Xpulldiode pull pull VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit diode for the native current
+Xpullmirror run pull VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one to one
+
+* kick
+* The kick lets go only once the copy has drawn about 0.1 pC out of Xarm and the gates
+* on RUN, so it holds until VBN has caught up with VBP.
+* A hold fed by the kick current latched whenever a deck held VBP in its operating point.
+* The clamp keeps VBP an lvt threshold above VSS, which keeps pmb out of triode at ss and
+* -40 C during the kick and limits the overshoot after it.
 * nsuc pulls VBPC down with VBP, because the follower only lifts it and nfs takes
 * several hundred microseconds to bring it down from the supply, starving the branch.
+Xreleasep release run VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, limits crowbar current while RUN moves
+Xreleasen release run VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ strong, so RUN trips the kick a little above an nfet threshold
+Xarm VDD run sky130_fd_pr__cap_mim_m3_1 w=6 l=6  $ 72 fF, lifts RUN with the supply so a start or a deep dip trips the kick, and sets how long it holds
+Xkickp k release VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small, drives two gates
+Xkickn k release VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as kickp
 Xnsuc VBPC k VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as nsu
-Xpsu k gs VBP VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ wide, lifts k quickly while the core is off
-Xnk1 k gs kn VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ off while gs is low, whatever VBN holds
-Xnk2 kn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit sink, far above psu once the core runs
-Xnsu VBP k VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small, its leakage adds little when k is low
+Xnsu VBP k clamp VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small, its leakage adds little when k is low
+Xclamp clamp clamp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ short lvt diode, still leaves the kick several times the normal current at ss and -40 C
 .ends fll_bias
