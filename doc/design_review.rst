@@ -125,8 +125,8 @@ The first cut was simulated on the schematic and its CI run on a clean clone. R1
    * - R18
      - Started with its lines at their 27 C values while VDD ramps, the bias core at 125 C stayed off for 2.5 ms at tt, ss and ff, and the loop ran open at 30 to 55 kHz. Its start-up acted only through the ramp.
      - serious
-     - The start-up pull-down is gated by gs and VBN in series, which restarts the core from a stalled state at any time. The bias bench adds a supply dip to 0.6 V for 10 us at 125 C and at -40 C and a start with preset lines at 125 C.
-     - bias_startup with the dip and preset starts; the planted fault bias_startup_open
+     - The start-up compares a copy of the core's current with a native pull-up of a few picoamperes and pulls VBP down while the copy is short, and a capacitor from VDD arms it at every start and deep dip. The bias bench loads the core with the amplifier, the assist and copies of the branch sources and the curvature correction, as the oscillator does, and adds supply dips to 0.6 V for 10 us at 125 C and at -40 C, a start with preset lines at 125 C, and a 10 ms ramp at -40 C. A near-off core at -40 C with a steady supply is not restarted (listed).
+     - bias_startup with the dip, preset and cold ramp starts; the planted fault bias_startup_open
    * - R19
      - After the 27 C trim the loop bowed low at both ends: -1.00, -1.34 and -0.87% at -40 C and about -1.5, -0.4 and -1.46% at 125 C (tt, ss, ff). The drift row had no margin.
      - serious
