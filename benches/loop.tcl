@@ -158,7 +158,11 @@ proc bench_startup_rails {} {
 #
 # The loop locks at the corner's own temperature, the supply dips 20 us into
 # the run, and the figure is the time from the dip's end until every
-# three-period mean stays within 1 % of the locked frequency.
+# three-period mean stays within 1 % of the locked frequency. A run whose
+# last window still moves is continued from its own final state, as a locked
+# run is, because the recovery at ss_cold was still crossing into the band at
+# 1.5 ms. One that still moves after two continuations reports its length, a
+# lower bound.
 proc bench_startup_dip {} {
     set trim [fll::trim]
     set code [dict get $trim code]
@@ -180,10 +184,32 @@ proc bench_startup_dip {} {
     set run [fll::simulate dip -code $code -temp $temp -tstop $tstop -state $state \
         -dip [list $from $width 0.6]]
     set edges [dict get $run edges]
+
+    # continue a tail that still moves
+    set moving 0
+    for {set extension 0} {1} {incr extension} {
+        lassign [fll::window_frequency $edges $fll::window_periods] last change
+        set limit [fll::lock_limit [fll::period_scatter $edges $fll::window_periods] $fll::window_periods]
+        if {abs($change) <= $limit} {
+            break
+        }
+        if {$extension == 2} {
+            set moving 1
+            break
+        }
+        fll::say "dip: the last window still moves by [format %+.3f $change] % (locked within [format %.3f $limit] %), so the run is continued"
+        set run [fll::simulate dip_more[expr {$extension + 1}] -code $code -temp $temp \
+            -state [dict get $run state] -settle $fll::settle_more -periods $fll::window_periods]
+        set edges [fll::join_edges $edges [dict get $run edges] $tstop]
+        set tstop [expr {$tstop + [dict get $run tstop]}]
+    }
+
     set back [expr {$from + $width + 2e-6}]
     set settled [fll::settle_time [fll::between $edges $back $tstop] $locked 0.01 3]
-    lassign [fll::window_frequency $edges $fll::window_periods] last
-    if {$settled >= [lindex $edges end-1]} {
+    if {$moving} {
+        fll::say "dip: the last window still moves by [format %+.3f $change] % at [format %.3f [expr {1e3 * $tstop}]] ms, so the recovery has not ended"
+        set settled $tstop
+    } elseif {$settled >= [lindex $edges end-1]} {
         fll::say "dip: still outside 1 % of [format %.3f $locked] kHz at the end of the run ([format %.3f $last] kHz)"
         set settled $tstop
     } else {

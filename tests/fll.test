@@ -329,6 +329,21 @@ test running-three {three-period means of 10, 10, 10, 5 us periods} -body {
     list [llength $means] [near [lindex $means 1] 100.0 1e-6] [near [lindex $means 3] 120.0 1e-6]
 } -result {4 1 1}
 
+# Continued runs
+test join-shifted {a continuation's edges follow the first run's, shifted by its length} -body {
+    set edges [fll::join_edges {1e-6 11e-6} {6e-6 16e-6} 15e-6]
+    lmap edge $edges expected {1e-6 11e-6 21e-6 31e-6} {near $edge $expected 1e-12}
+} -result {1 1 1 1}
+
+test join-empty {a first run without edges takes the shifted continuation alone} -body {
+    set edges [fll::join_edges {} {6e-6} 15e-6]
+    list [llength $edges] [near [lindex $edges 0] 21e-6 1e-12]
+} -result {1 1}
+
+test join-overlap {a continuation that starts before the last edge fails} -body {
+    fll::join_edges {1e-6 11e-6} {1e-6} 5e-6
+} -returnCodes error -match glob -result {*does not follow*}
+
 test running-span-garbled {a span that is no whole number fails} -body {
     fll::running_means {0 1 2} 1.5
 } -returnCodes error -match glob -result {*whole number of periods*}
