@@ -692,11 +692,24 @@ proc fll::ring_frequency {temp vdd index level} {
         ".control" "set num_threads=1" "option temp=$temp" {*}[solver_lines] \
         "save rclk" "tran 20n 35u 0 50n" "wrdata $wave v(rclk)" ".endc" ".end"]
     run_deck $deck $lines
-    set edges [rising_edges [read_waveform $wave] [expr {$vdd / 2.0}]]
-    if {[llength $edges] < 4} {
-        return ""
+    return [ring_rate [rising_edges [read_waveform $wave] [expr {$vdd / 2.0}]]]
+}
+
+# Frequency in kHz of a ring from its rising edges, empty if it does not run
+#
+# The period up to the first edge is left out when three whole periods
+# follow it. A ring under about 115 kHz gives only three edges in its 35 us
+# and is measured from its first edge, because at ff, -40 C and 1.62 V the
+# ring ran at 95 kHz at 0.5 V, and no pair of levels bracketed 200 kHz
+# while that level counted as stopped.
+proc fll::ring_rate {edges} {
+    if {[llength $edges] >= 4} {
+        return [mean_frequency $edges [lindex $edges 1] [lindex $edges end]]
     }
-    return [mean_frequency $edges [lindex $edges 1] [lindex $edges end]]
+    if {[llength $edges] == 3} {
+        return [mean_frequency $edges [lindex $edges 0] [lindex $edges end]]
+    }
+    return ""
 }
 
 # Control level for a frequency between the two points that bracket it

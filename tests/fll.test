@@ -323,6 +323,19 @@ test level-outside {no bracketing pair fails} -body {
     fll::interpolate_level {0.5 50.0 0.6 100.0} 200.0
 } -returnCodes error -match glob -result {no two control levels bracket*}
 
+# Ring frequency
+test ring-rate-first-period {the period up to the first edge is left out when three follow} -body {
+    near [fll::ring_rate [periods_to_edges {3e-6 5e-6 5e-6}]] 200.0 1e-6
+} -result 1
+
+test ring-rate-slow {a ring with three edges is measured from its first} -body {
+    near [fll::ring_rate [periods_to_edges {10.5e-6 10.5e-6}]] 95.238 1e-3
+} -result 1
+
+test ring-rate-stopped {two edges are a ring that does not run} -body {
+    fll::ring_rate [periods_to_edges {10.5e-6}]
+} -result {}
+
 # Running means
 test running-three {three-period means of 10, 10, 10, 5 us periods} -body {
     set means [fll::running_means [periods_to_edges {10e-6 10e-6 10e-6 5e-6}] 3]
