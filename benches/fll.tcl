@@ -194,6 +194,18 @@ proc fll::between {edges from to} {
     return $inside
 }
 
+# Edges of two runs in one time base, the second continued from the first's end
+#
+# The saved state carries the ring's phase, so the period across the seam
+# stayed within 0.4 % of its neighbours in the continued runs checked.
+proc fll::join_edges {edges later offset} {
+    set shifted [lmap edge $later {expr {$edge + $offset}}]
+    if {[llength $edges] > 0 && [llength $shifted] > 0 && [lindex $shifted 0] <= [lindex $edges end]} {
+        error "the continued run's first edge does not follow the last edge before it"
+    }
+    return [concat $edges $shifted]
+}
+
 # Frequencies of consecutive groups of whole periods, each with its end time
 #
 # A group spans the given number of periods, and groups step by one period,
@@ -681,11 +693,24 @@ proc fll::ring_frequency {temp vdd index level} {
         ".control" "set num_threads=1" "option temp=$temp" {*}[solver_lines] \
         "save rclk" "tran 20n 35u 0 50n" "wrdata $wave v(rclk)" ".endc" ".end"]
     run_deck $deck $lines
-    set edges [rising_edges [read_waveform $wave] [expr {$vdd / 2.0}]]
-    if {[llength $edges] < 4} {
-        return ""
+    return [ring_rate [rising_edges [read_waveform $wave] [expr {$vdd / 2.0}]]]
+}
+
+# Frequency in kHz of a ring from its rising edges, empty if it does not run
+#
+# The period up to the first edge is left out when three whole periods
+# follow it. A ring under about 115 kHz gives only three edges in its 35 us
+# and is measured from its first edge, because at ff, -40 C and 1.62 V the
+# ring ran at 95 kHz at 0.5 V, and no pair of levels bracketed 200 kHz
+# while that level counted as stopped.
+proc fll::ring_rate {edges} {
+    if {[llength $edges] >= 4} {
+        return [mean_frequency $edges [lindex $edges 1] [lindex $edges end]]
     }
-    return [mean_frequency $edges [lindex $edges 1] [lindex $edges end]]
+    if {[llength $edges] == 3} {
+        return [mean_frequency $edges [lindex $edges 0] [lindex $edges end]]
+    }
+    return ""
 }
 
 # Control level for a frequency between the two points that bracket it

@@ -323,11 +323,39 @@ test level-outside {no bracketing pair fails} -body {
     fll::interpolate_level {0.5 50.0 0.6 100.0} 200.0
 } -returnCodes error -match glob -result {no two control levels bracket*}
 
+# Ring frequency
+test ring-rate-first-period {the period up to the first edge is left out when three follow} -body {
+    near [fll::ring_rate [periods_to_edges {3e-6 5e-6 5e-6}]] 200.0 1e-6
+} -result 1
+
+test ring-rate-slow {a ring with three edges is measured from its first} -body {
+    near [fll::ring_rate [periods_to_edges {10.5e-6 10.5e-6}]] 95.238 1e-3
+} -result 1
+
+test ring-rate-stopped {two edges are a ring that does not run} -body {
+    fll::ring_rate [periods_to_edges {10.5e-6}]
+} -result {}
+
 # Running means
 test running-three {three-period means of 10, 10, 10, 5 us periods} -body {
     set means [fll::running_means [periods_to_edges {10e-6 10e-6 10e-6 5e-6}] 3]
     list [llength $means] [near [lindex $means 1] 100.0 1e-6] [near [lindex $means 3] 120.0 1e-6]
 } -result {4 1 1}
+
+# Continued runs
+test join-shifted {a continuation's edges follow the first run's, shifted by its length} -body {
+    set edges [fll::join_edges {1e-6 11e-6} {6e-6 16e-6} 15e-6]
+    lmap edge $edges expected {1e-6 11e-6 21e-6 31e-6} {near $edge $expected 1e-12}
+} -result {1 1 1 1}
+
+test join-empty {a first run without edges takes the shifted continuation alone} -body {
+    set edges [fll::join_edges {} {6e-6} 15e-6]
+    list [llength $edges] [near [lindex $edges 0] 21e-6 1e-12]
+} -result {1 1}
+
+test join-overlap {a continuation that starts before the last edge fails} -body {
+    fll::join_edges {1e-6 11e-6} {1e-6} 5e-6
+} -returnCodes error -match glob -result {*does not follow*}
 
 test running-span-garbled {a span that is no whole number fails} -body {
     fll::running_means {0 1 2} 1.5
