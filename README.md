@@ -110,6 +110,44 @@ A looser relative tolerance was then compared at tt, code 28, with the tolerance
 
 The chosen setting stays within 0.05% of the reference on the mean, but its period spread is 1.7 times the reference's, which widens the noise allowance of the lock test. In the prediction deck the KLU solver took 1.4 s to factor the matrix where the sparse solver took 9.7 s, for the same 12,280 time points.
 
+## Sweeps outside CI
+
+`make long` runs the loop benches that are too long for CI, one corner at a time. They ran once at tt, ss_cold and ff_hot on commit e67acf2, with `signoff sim tests/long.toml BENCH --corner CORNER` (runs build/long-CORNER-BENCH), on the 6.7 pF integrator but before the loop runs took `reltol=3e-4`, before the trim switches were shortened and the bias took its current-sensing start-up, and before the prediction's clock went through two inverters. At ff_hot the predictions at 125 C and 1.98 V of that commit set S about 6% low, so those runs took continuations before their windows locked. Every figure is from the schematic. The trimmed codes are 28, 8 and 58.
+
+Drift from the 27 C trimmed frequency over five temperatures (bench temperature_sweep):
+
+| corner | 27 C | -40 C | 0 C | 85 C | 125 C | worst |
+|---|---|---|---|---|---|---|
+| tt | 100.165 kHz | +0.023% | +0.204% | +0.318% | +0.032% | +0.318% |
+| ss_cold | 99.584 kHz | -0.511% | -0.081% | +0.764% | +0.780% | +0.780% |
+| ff_hot | 100.288 kHz | +0.171% | +0.381% | +0.158% | -0.123% | +0.381% |
+
+The same drift with the curvature correction left out of the netlist, trimmed without it as well (bench temperature_uncorrected, which writes a copy of fll_top without its instance):
+
+| corner | 27 C | -40 C | 125 C | worst |
+|---|---|---|---|---|
+| tt | 100.012 kHz | -0.967% | -1.380% | -1.380% |
+| ss_cold | 99.492 kHz | -1.402% | -0.871% | -1.402% |
+| ff_hot | 100.030 kHz | -0.970% | -1.457% | -1.457% |
+
+Supply sensitivity from 1.62 to 1.98 V at three temperatures (bench supply_sweep):
+
+| corner | -40 C | 27 C | 125 C | worst |
+|---|---|---|---|---|
+| tt | -0.082 %/V | -0.263 %/V | -0.412 %/V | -0.412 %/V |
+| ss_cold | -0.066 %/V | -0.441 %/V | -0.136 %/V | -0.441 %/V |
+| ff_hot | -0.012 %/V | -0.470 %/V | -0.244 %/V | -0.470 %/V |
+
+Starts from a 100 us supply ramp with VCTRL and the integrator plate held at 0 V or at VDD until the run begins (bench startup_rails), and the recovery from a supply dip to 0.6 V for 10 us out of a locked state at the corner's temperature (bench startup_dip), each to the time after which every three-period mean stays within 1% of the final or locked frequency:
+
+| corner | VCTRL at 0 V | VCTRL at VDD | after the dip | frequency at the end of the dip run |
+|---|---|---|---|---|
+| tt | 1.115 ms | 1.125 ms | 1.146 ms | 99.839 kHz, locked at 100.165 kHz |
+| ss_cold | 1.225 ms | 1.179 ms | 1.407 ms | 98.760 kHz, locked at 99.075 kHz |
+| ff_hot | 0.981 ms | 1.041 ms | 0.323 ms | 100.079 kHz, locked at 100.165 kHz |
+
+At tt and ss_cold the dip recovers slowly, because the bias core itself took about a millisecond to return, and at ss_cold the run was continued once before its last window locked. These dips ran on the earlier bias start-up. With the current-sensing start-up, hand decks of the oscillator without the ring bring the bias lines within 3.3 mV of their final levels 0.5 ms after such dips (Design failures, section Bias start-up that senses the core's current). The 87 loop runs of these sweeps took 14,285 s of deck time on a shared machine.
+
 ## Corner crossings
 
 `make crossings` runs the block benches once at the corner crossings: ss hot (ss, 1.62 V, 125 C, resistors and capacitors low), ff cold (ff, 1.98 V, -40 C, resistors and capacitors high), and tt at 1.8 V and 27 C with the resistors high and the capacitors low (tt_res_high) or the reverse (tt_res_low). The figures below come from the schematic with the earlier trim switches of L=1 um, one `signoff sim` call per bench and crossing (run build/crossings). The bank with the present switches is given further down. At 1.62 V the ring bench's last sweep point (VDD - 0.35 V, 1.27 V) came after 1.3 V, so its first run at ss hot reported the sweep as not monotonic. The sweep's second-last point is now 1.25 V, and the rerun at ss hot (run build/crossings/ring-ss_hot-sweep) reports it monotonic with the same figures. The amplifier rows come from a rerun after the integrator was cut to 6.7 pF (run build/crossings-main), which left its DC figures unchanged.
