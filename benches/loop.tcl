@@ -166,15 +166,8 @@ proc bench_startup_rails {} {
 proc bench_startup_dip {} {
     set trim [fll::trim]
     set code [dict get $trim code]
-    set locked [dict get $trim frequency]
-    set state [dict get $trim run state]
     set temp [fll::setting TEMP]
-    if {$temp != 27} {
-        lassign [fll::near_lock $temp [fll::setting VDD] 12 $code [dict get $trim calibration]] options
-        set run [fll::locked_run dip_start -code $code -settle $fll::settle_cold {*}$options]
-        set locked [dict get $run frequency]
-        set state [dict get $run state]
-    }
+    lassign [corner_lock $trim dip_start] locked state
     fll::figure code $code
     fll::figure locked_khz $locked
 
@@ -219,21 +212,25 @@ proc bench_startup_dip {} {
     fll::figure recover_ms [expr {1e3 * ($settled - $back)}]
 }
 
+# Locked frequency and state at the corner's own temperature
+#
+# At 27 C these are the trim's own, elsewhere a run starts near lock there.
+proc corner_lock {trim tag} {
+    set temp [fll::setting TEMP]
+    if {$temp == 27} {
+        return [list [dict get $trim frequency] [dict get $trim run state]]
+    }
+    set code [dict get $trim code]
+    lassign [fll::near_lock $temp [fll::setting VDD] 12 $code [dict get $trim calibration]] options
+    set run [fll::locked_run $tag -code $code -settle $fll::settle_cold {*}$options]
+    return [list [dict get $run frequency] [dict get $run state]]
+}
+
 # Four codes toward mid-scale and back, inside the trimmed code's segment
 proc bench_step {} {
     set trim [fll::trim]
     set code [dict get $trim code]
-    set start [dict get $trim frequency]
-    set state [dict get $trim run state]
-
-    # lock at the corner's own temperature first, where the trim was not
-    set temp [fll::setting TEMP]
-    if {$temp != 27} {
-        lassign [fll::near_lock $temp [fll::setting VDD] 12 $code [dict get $trim calibration]] options
-        set locked [fll::locked_run step_start -code $code -settle $fll::settle_cold {*}$options]
-        set start [dict get $locked frequency]
-        set state [dict get $locked state]
-    }
+    lassign [corner_lock $trim step_start] start state
     set nibble [expr {$code & 15}]
     if {($code < 32 && $nibble <= 11) || $nibble < 4} {
         set other [expr {$code + 4}]
