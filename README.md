@@ -23,23 +23,23 @@ Figures at the three locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| frequency_trimmed, function_typical | 99 to 101 kHz | 100.17 kHz (code 28) | 99.52 kHz (code 8) | 100.34 kHz (code 58) | met |
-| drift, ends at -40 and 125 C | within 1.5% | -0.04%, -0.02% | -0.51%, +0.57% | +0.09%, -0.19% | met |
-| drift_mismatch, ten samples at tt | within 2% | worst +0.57% (sample 1), others 0.10 to 0.5% | | | met |
-| supply_sensitivity, at the corner's temperature | at most 1 %/V | -0.13 %/V | +0.17 %/V | -0.24 %/V | met |
-| power | at most 600 nW | 444 nW (246.9 nA) | | | met |
-| startup_settle | at most 2 ms | 1.23 ms | 1.24 ms | 1.15 ms | met |
-| trim_overshoot | under 20% | 4.7% | 5.6% | 5.5% | met |
-| trim_step | under 1.2% | 1.157% | 1.136% | 1.189% | met |
-| trim_range_up, trim_range_down | at least 20% | 39.8%, 27.2% | 39.8%, 27.2% | 39.6%, 27.2% | met |
-| bias_startup, worst of ramps, preset lines and dips | at least 1 nA | 2.09 nA | 1.99 nA | 1.96 nA | met |
+| frequency_trimmed, function_typical | 99 to 101 kHz | 100.16 kHz (code 28) | 99.62 kHz (code 8) | 100.42 kHz (code 58) | met |
+| drift, ends at -40 and 125 C | within 1.5% | +0.02%, +0.13% | -0.53%, +0.82% | +0.02%, -0.24% | met |
+| drift_mismatch, ten samples at tt | within 2% | worst +0.78% (sample 1), others -0.34 to +0.53% | | | met |
+| supply_sensitivity, at the corner's temperature | at most 1 %/V | -0.04 %/V | +0.01 %/V | -0.19 %/V | met |
+| power | at most 600 nW | 444 nW (246.7 nA) | | | met |
+| startup_settle | at most 2 ms | 1.17 ms | 1.32 ms | 0.93 ms | met |
+| trim_overshoot | under 20% | 5.6% | 9.4% | 7.3% | met |
+| trim_step | under 1.2% | 1.136% | 1.137% | 1.149% | met |
+| trim_range_up, trim_range_down | at least 20% | 39.8%, 27.2% | 39.8%, 27.2% | 39.7%, 27.2% | met |
+| bias_startup, worst of ramps, preset lines and dips | at least 1 nA | 2.10 nA | 2.10 nA | 1.98 nA | met |
 | composite_drift (own row) | at most 1.5% | 1.354% | 1.424% | 1.424% | met |
-| frequency_noise (stretch) | at most 100 ppm | 766 ppm | | | missed, gates nothing |
+| frequency_noise (stretch) | at most 100 ppm | 765 ppm | | | missed, gates nothing |
 | model_agreement, trim_step_model | at most 0.3%, under 1.2% | no model yet | | | pending |
 
-Every figure comes from the CI run of commit e813b09 (schematic), which ended SIGNOFF OPEN with only the two model rows open. The planted fault bias_startup_open was caught in the same run (0.0019 to 0.0024 nA against the 1 nA row). A figure of a loop bench is the mean of 20 clock periods, whose scatter in simulation is 0.1 to 0.3% rms, so each frequency is good to about 0.05% and each drift and supply figure to about 0.1%.
+Every figure comes from the CI run of commit e33acae (schematic), which ended SIGNOFF OPEN with only the two model rows open. The planted fault bias_startup_open was caught in the same run (0.0019 to 0.0024 nA against the 1 nA row). A figure of a loop bench is the mean of 20 clock periods. Their scatter in simulation is 0.1 to 0.3% rms at tt and ss_cold, so each frequency there is good to about 0.05% and each drift and supply figure to about 0.1%. At ff_hot the scatter is about 1.5 times larger with the loop runs' `reltol=3e-4` (see Verification), which doubles those figures' uncertainty there.
 
-Untrimmed, the branch alone clocked at 100 kHz predicts 96.3 kHz at code 32 at tt, 78.0 kHz at ss_cold and 129.4 kHz at ff_hot (27 C, corner process and supply), a spread of 1.66 to 1 that the bank's +39.6% and -27.2% cover. At the corner's own temperature a four-code step overshoots by 4.7, 5.6 and 5.5% and settles to 10% of the step in 0.34, 0.26 and 0.29 ms (tt, ss_cold, ff_hot); the loop's phase margin computed from the block figures is 80 to 87 degrees (Design review, section Loop stability). Without the curvature correction the first cut's loop bowed -1.00, -1.34 and -0.87% at -40 C and about -1.5, -0.4 and -1.46% at 125 C (tt, ss, ff). The stretch noise estimate rose from 474 to 766 ppm when the amplifier took its local bias lines; it gates nothing and was not pursued.
+Untrimmed, the branch alone clocked at 100 kHz predicts 96.4 kHz at code 32 at tt, 78.0 kHz at ss_cold and 129.8 kHz at ff_hot (27 C, corner process and supply), a spread of 1.66 to 1 that the bank's +39.7% and -27.2% cover. At the corner's own temperature a four-code step overshoots by 5.6, 9.4 and 7.3% and settles to 10% of the step in 0.23, 0.18 and 0.34 ms (tt, ss_cold, ff_hot). The loop's phase margin computed from the block figures is 75 to 82 degrees, and lower by the amplifier's own lag, which the lumped model leaves out (Design review, section Loop stability). Without the curvature correction the loop drifts -0.97 and -1.38% at tt, -1.40 and -0.87% at ss_cold and -0.97 and -1.46% at ff_hot at -40 and 125 C (section Sweeps outside CI). The stretch noise estimate rose from 474 to 766 ppm when the amplifier took its local bias lines. It gates nothing and was not pursued.
 
 The composite resistor's own drift is the difference of the two poly resistors alone, from -40 to 125 C. The trim steps and ranges come from the bank's capacitance at each of the 64 codes, measured by an AC analysis at the corner, because the loop's frequency follows 1/C. The noise figure is an estimate from .noise with the switched capacitor replaced by its mean resistance and the branch sources held unswapped, so it reads high.
 
@@ -197,17 +197,21 @@ The ring bench takes 134 to 183 s of wall time at each crossing and the amplifie
 
 ## Run time
 
-CI's time is set by the loop benches, each a single-threaded ngspice run. The CI run of commit e813b09 took 37.2 minutes of wall time and 255.2 minutes of user CPU time on 8 cores, which is still over the plan's 3.5 CPU-hours (listed in `signoff/pending`). Its loop transients, counted from each bench's log (run time is each deck's wall time with eight decks sharing the machine):
+CI's time is set by the loop benches, each a single-threaded ngspice run. The CI run of commit e33acae took 39.5 minutes of wall time and 256.5 minutes of user CPU time on 8 cores, over the plan's 3.5 CPU-hours (listed in `signoff/pending`). Its loop transients, counted from each bench's log (run time is each deck's wall time with eight decks sharing the machine, which there equals its CPU time):
 
 | bench | corners and samples | loop runs | simulated | run time (s) | other decks (s) |
 |---|---|---|---|---|---|
-| trim | tt, ss_cold, ff_hot | 5 | 2.45 ms | 649 | 115 |
-| power | tt | 2 | 0.90 ms | 237 | 35 |
-| temperature | tt, ss_cold, ff_hot | 13 | 5.85 ms | 1,535 | 224 |
-| temperature | ten mismatch samples at tt | 47 | 20.75 ms | 5,540 | 736 |
-| supply | tt, ss_cold, ff_hot | 13 | 5.85 ms | 1,529 | 232 |
-| startup | tt, ss_cold, ff_hot | 8 | 8.60 ms | 2,358 | 113 |
-| step | tt, ss_cold, ff_hot | 11 | 7.36 ms | 1,899 | 147 |
-| all | | 99 | 51.76 ms | 13,748 | 1,602 |
+| trim | tt, ss_cold, ff_hot | 6 | 2.35 ms | 759 | 156 |
+| power | tt | 1 | 0.45 ms | 119 | 49 |
+| temperature | tt, ss_cold, ff_hot | 13 | 5.05 ms | 1,775 | 328 |
+| temperature | ten mismatch samples at tt | 46 | 17.80 ms | 5,795 | 1,145 |
+| supply | tt, ss_cold, ff_hot | 12 | 4.75 ms | 1,308 | 305 |
+| startup | tt, ss_cold, ff_hot | 9 | 8.50 ms | 2,275 | 155 |
+| step | tt, ss_cold, ff_hot | 11 | 6.81 ms | 1,699 | 197 |
+| all | | 98 | 45.71 ms | 13,730 | 2,336 |
 
-That is 266 s per simulated millisecond of the whole loop (the first cut took about 380 s, and a run alone on a quiet machine takes about 236 s). The other decks are the start points, branch predictions, ring levels and phase probes that begin each run at new conditions. The earlier CI runs took 397.7 minutes of CPU (commit 3cfa6e9, 84 loop runs, 54.7 ms, ring levels in one deck) and 286.1 minutes (commit 442bcc8, 118 loop runs, 56.4 ms, 44 of them continuations of windows that had not settled). What remains is mostly the loop's own settling, about 0.3 ms to 10% of a step, which every start near lock and every trim waits for.
+That is 300 s per simulated millisecond of the whole loop. At ff_hot every bench ran its predicted code 57 at about 101.4 kHz and then code 58, and most of its runs were continued once or twice, so ff_hot took 27 of the 98 runs. The ten samples took 5 code corrections and 11 continuations, because the branch prediction and the ring levels of a sample draw other mismatch than its loop.
+
+The CI run of commit bd673c1, the same loop and settings before the current-sensing bias start-up and the prediction's clock buffer, took 200.0 minutes of user CPU time for 91 loop runs and 43.5 ms, on a machine shared with five other ngspice runs (49.2 minutes of wall time). It failed supply_sensitivity at ff_hot on a bad start (Design failures, section Supply sensitivity at ff_hot after the faster loop). The start-up itself costs little: the same 0.15 ms of the tt trim run took 34.4 and 34.6 s of CPU on the netlist of commit bd673c1 and 35.5 and 35.8 s on that of commit e33acae, four decks at a time on a quiet machine (230 to 240 s per millisecond). A first comparison of the whole 0.45 ms run, two decks at a time, read 87.5 against 101.0 s. A deck's CPU time per millisecond was thus about 235 s with four decks on the machine and 300 s with eight in CI, so it depends on the load as much as on the netlist, and the budget is still missed.
+
+The earlier CI runs took 397.7 minutes of CPU (commit 3cfa6e9, 84 loop runs, 54.7 ms), 286.1 minutes (commit 442bcc8, 118 loop runs, 56.4 ms) and 255.2 minutes (commit e813b09, 99 loop runs, 51.8 ms, 266 s per millisecond). Since e813b09 the loop settles about twice as fast (a 6.7 pF integrator, Design review, section Loop stability), each run settles 0.25 ms for a trim and 0.2 ms elsewhere, and the loop runs take `reltol=3e-4`. The next steps are a code prediction that takes the bank's capacitance at the corner from an AC run (ff_hot's corrections), and starts of the mismatch samples that share the loop's own mismatch draws.
