@@ -242,4 +242,4 @@ The zero sits close to the S pole, so the loop is nearly an integrator with a cr
      - 82 deg
      - 86, 75 deg
 
-The margins come from the lumped loop gain above with a 13 kHz ripple pole. G_M is the amplifier bench's figure with the local bias lines (Design failures, section Slow start-up after the assist, attempt 2). K_V and V_S come from the loop benches of the design before that change and were not rerun, and the zero and S pole are those of the 10 pF design, which the cut keeps. The amplifier bench measures about 7 degrees more lag at 1 kHz than the lumped model (the top mirror's pole and zero and R_Z's own capacitance), and that lag grows with frequency, so the true margins lie below the table. The step bench's overshoot on transistors is the check. With the 10 pF integrator a four-code step overshot by 4.7, 5.6 and 5.5% (tt, ss_cold, ff_hot) in CI. With 6.7 pF it overshot by 5.9% at tt and 8.5% at ss_cold and settled to 10% of the step in 0.20 and 0.18 ms (step bench at reltol 1e-4, runs build/s_tt and build/s_ss_cold of the design branch). A 5 pF integrator with R_Z doubled overshot by 8.1% at tt and 14.4% at ss_cold in the same bench, which was too little margin at ss_cold.
+The margins come from the lumped loop gain above with a 13 kHz ripple pole. G_M is the amplifier bench's figure with the local bias lines (Design failures, section Slow start-up after the assist, attempt 2). K_V and V_S come from the loop benches of the design before that change and were not rerun, and the zero and S pole are those of the 10 pF design, which the cut keeps. The amplifier bench measures about 7 degrees more lag at 1 kHz than the lumped model (the top mirror's pole and zero and R_Z's own capacitance), and that lag grows with frequency, so the true margins lie below the table. The step bench's overshoot on transistors is the check. With the 10 pF integrator a four-code step overshot by 4.7, 5.6 and 5.5% (tt, ss_cold, ff_hot) in CI. With 6.7 pF it overshot by 5.9% at tt and 8.5% at ss_cold and settled to 10% of the step in 0.20 and 0.18 ms (step bench at reltol 1e-4, runs build/s_tt and build/s_ss_cold of the design branch). A 5 pF integrator with R_Z doubled overshot by 8.1% at tt and 14.4% at ss_cold in the same bench, which was too little margin at ss_cold. In the CI run of commit e33acae, with the present bias start-up and `reltol=3e-4`, the step overshot by 5.6, 9.4 and 7.3% and settled to 10% in 0.23, 0.18 and 0.34 ms at tt, ss_cold and ff_hot.
