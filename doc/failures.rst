@@ -199,7 +199,7 @@ The CI run of this design took 56.5 minutes of wall time and 397.7 minutes of us
 
 The CI run of commit 442bcc8, with those changes, the start and lock fixes of the sections below and the 20 ns step, took 43.0 minutes of wall time and 286.1 minutes of user CPU time, still over the budget. Its 118 loop transients simulated 56.4 ms in 15,542 s (276 s per millisecond), and the start points, predictions, ring levels and block benches took about 1,700 s. Of the 118 runs, 44 were continuations of windows that had not settled and 8 were code corrections: with the 20 ns step the lock test's allowance fell to about 0.1%, and 0.25 ms from a start 1 to 2% off left most trim windows still moving. The trim's first run now settles 0.35 ms, a continuation 0.15 ms, a start-up runs 2.05 ms, and later starts of a bench are corrected by its own locked run at 27 C. The loop's settling itself, about 0.3 ms to 10% of a step, sets what remains. The CI run of commit e813b09 with these took 37.2 minutes of wall time and 255.2 minutes of user CPU time: 99 loop runs, 51.8 ms, 13,748 s, of which 25 were continuations of windows that had not settled and 8 were code corrections. It is still over the budget, and the item stays in `signoff/pending`. A loop that settles faster (a higher crossover with the same phase margin) is the next step, because every start near lock waits for it.
 
-The loop now crosses over 1.5 times higher, with C_INT cut from 10 to 6.7 pF and R_Z and the ripple capacitor scaled to keep the zero and the ripple pole, and the step bench at tt and ss_cold settles to 10% of a step in 0.20 and 0.18 ms against 0.34 and 0.26 ms (Design review, section Loop stability). A 5 pF integrator overshot by 14.4% at ss_cold and was not taken. The first trim run settles 0.25 ms, later starts 0.2 ms and a continuation 0.1 ms, the prediction includes the curvature current, and the loop runs take `reltol=3e-4` (README, section Verification). The CI run of commit bd673c1 with these took 200.0 minutes of user CPU time, on a machine shared with five other ngspice runs, and failed supply_sensitivity at ff_hot on a bad start (section below). The CI run of commit e33acae, which adds the current-sensing bias start-up and the prediction's clock buffer, took 256.5 minutes on a quiet machine, for 98 loop runs and 45.7 ms at 300 s per millisecond. The same 0.15 ms deck took about 235 s per millisecond with four decks on the machine, so the two CI figures differ by the load more than by the netlist. ff_hot's code corrections and continuations (27 of the 98 runs) and the mismatch samples' corrections and continuations take about a fifth of the time, and a code prediction from the bank's capacitance at the corner is the next step. The budget is still missed, and the item stays in `signoff/pending`. The branch prediction of that CI run at ff_hot, run by hand for 48 periods in place of 12 at the chosen code (decks derived from its trim folder), reads 101.32 kHz at code 57, where the loop ran at 101.44 kHz, and 100.36 kHz at code 58, where the 12-period prediction read 106.98 kHz at code 57. A settled prediction at the chosen code would thus have picked code 58 before any loop run. In the mismatch samples the predictions at the chosen code read 99.98 to 100.70 kHz where the loops ran at 98.72 to 101.02 kHz, because their decks draw other mismatch than the loop, so a longer prediction does not help there.
+The loop now crosses over 1.5 times higher, with C_INT cut from 10 to 6.7 pF and R_Z and the ripple capacitor scaled to keep the zero and the ripple pole, and the step bench at tt and ss_cold settles to 10% of a step in 0.20 and 0.18 ms against 0.34 and 0.26 ms (Design review, section Loop stability). A 5 pF integrator overshot by 14.4% at ss_cold and was not taken. The first trim run settles 0.25 ms, later starts 0.2 ms and a continuation 0.1 ms, the prediction includes the curvature current, and the loop runs take `reltol=3e-4` (README, section Verification). The CI run of commit bd673c1 with these took 200.0 minutes of user CPU time, on a machine shared with five other ngspice runs, and failed supply_sensitivity at ff_hot on a bad start (section below). The CI run of commit e33acae, which adds the current-sensing bias start-up and the prediction's clock buffer, took 256.5 minutes on a quiet machine, for 98 loop runs and 45.7 ms at 300 s per millisecond. The same 0.15 ms deck took about 235 s per millisecond with four decks on the machine, so the two CI figures differ by the load more than by the netlist. ff_hot's code corrections and continuations (27 of the 98 runs) and the mismatch samples' corrections and continuations take about a fifth of the time, and a code prediction from the bank's capacitance at the corner is the next step. The budget is still missed, and the item stays in `signoff/pending`. The branch prediction of that CI run at ff_hot, run by hand for 48 periods in place of 12 at the chosen code (decks derived from its trim folder), reads 101.32 kHz at code 57, where the loop ran at 101.44 kHz and the 12-period prediction had read 106.98 kHz, and 100.36 kHz at code 58. A settled prediction at the chosen code would thus have picked code 58 before any loop run. In the mismatch samples the predictions at the chosen code read 99.98 to 100.70 kHz where the loops ran at 98.72 to 101.02 kHz, because their decks draw other mismatch than the loop, so a longer prediction does not help there.
 
 Near-lock start in the wrong part of the ripple
 -----------------------------------------------
