@@ -15,13 +15,13 @@ The plan of the oscillator was reviewed before design work by readers who had no
    * - R1
      - With 0.35 pF of integrator, a bare weak-inversion V-to-I (K_V near 30 per volt) and 0.3 uS in the amplifier, the loop time constant is 0.2 us, not 0.2 ms. The loop crosses over near 35 kHz with a few degrees of margin and oscillates.
      - serious
-     - K_V near 3 per volt from a degenerated V-to-I in the ring, amplifier output current scaled down to about 0.12 uS, C_INT near 10 pF. The phase margin target is 50 degrees with the half-period sampling delay.
-     - trim_overshoot and startup_settle (step and startup benches, make long)
+     - K_V near 3 per volt from a degenerated V-to-I in the ring, amplifier output current scaled down to about 0.12 uS, C_INT near 10 pF. The phase margin target is 50 degrees with the half-period sampling delay. C_INT is now 6.7 pF with a zero (section Loop stability).
+     - trim_overshoot and startup_settle (step and startup benches in CI)
    * - R2
      - A 342 pF integrator slewed by 20 nA takes about 7 ms to start from 0 V against the 2 ms start-up limit.
      - serious
-     - C_INT near 10 pF, slewed at 2 V/ms or more. The start-up bench also starts with VCTRL at each rail.
-     - startup_settle, with the start-up bench's rail cases (make long)
+     - C_INT near 10 pF, slewed at 2 V/ms or more, now 6.7 pF. The start-up bench also starts with VCTRL at each rail.
+     - startup_settle in CI, and the rail starts of bench startup_rails (make long)
    * - R3
      - The kit ties poly width to the transistor corner, so narrow R_H and R_G bodies move their ratio from 0.587 to 0.669 at ss and no ratio holds the composite better than 2.3% over the corners.
      - serious
