@@ -212,6 +212,6 @@ CI's time is set by the loop benches, each a single-threaded ngspice run. The CI
 
 That is 300 s per simulated millisecond of the whole loop. At ff_hot every bench ran its predicted code 57 at about 101.4 kHz and then code 58, and most of its runs were continued once or twice, so ff_hot took 27 of the 98 runs. The ten samples took 5 code corrections and 11 continuations, because the branch prediction and the ring levels of a sample draw other mismatch than its loop.
 
-The CI run of commit bd673c1, the same loop and settings before the current-sensing bias start-up and the prediction's clock buffer, took 200.0 minutes of user CPU time for 91 loop runs and 43.5 ms, on a machine shared with five other ngspice runs (49.2 minutes of wall time). It failed supply_sensitivity at ff_hot on a bad start (Design failures, section Supply sensitivity at ff_hot after the faster loop). The start-up itself costs little: the same 0.15 ms of the tt trim run took 34.4 and 34.6 s of CPU on the netlist of commit bd673c1 and 35.5 and 35.8 s on that of commit e33acae, four decks at a time on a quiet machine (230 to 240 s per millisecond). A first comparison of the whole 0.45 ms run, two decks at a time, read 87.5 against 101.0 s. A deck's CPU time per millisecond was thus about 235 s with four decks on the machine and 300 s with eight in CI, so it depends on the load as much as on the netlist, and the budget is still missed.
+The CI run of commit bd673c1, the same loop and settings before the current-sensing bias start-up and the prediction's clock buffer, took 200.0 minutes of user CPU time for 91 loop runs and 43.5 ms, on a machine shared with five other ngspice runs (49.2 minutes of wall time). It failed supply_sensitivity at ff_hot on a bad start (Design failures, section Supply sensitivity at ff_hot after the faster loop). The start-up itself costs little: the same 0.15 ms of the tt trim run took 34.4 and 34.6 s of CPU on the netlist of commit bd673c1 and 35.5 and 35.8 s on that of commit e33acae, four decks at a time on a quiet machine (230 to 240 s per millisecond). A first comparison of the whole 0.45 ms run, two decks at a time, read 87.5 against 101.0 s. A deck's CPU time per millisecond was thus about 235 s with four decks on the machine and 300 s with eight in CI, so it depends on the load as much as on the netlist, and the budget is still missed. The CI run of commit a9726e9, whose benches and circuits give the same figures as that of commit e33acae, repeated the same 98 loop runs in 33.2 minutes of wall time and 225.5 minutes of user CPU time (250 s per millisecond), still over the budget.
 
 The earlier CI runs took 397.7 minutes of CPU (commit 3cfa6e9, 84 loop runs, 54.7 ms), 286.1 minutes (commit 442bcc8, 118 loop runs, 56.4 ms) and 255.2 minutes (commit e813b09, 99 loop runs, 51.8 ms, 266 s per millisecond). Since e813b09 the loop settles about twice as fast (a 6.7 pF integrator, Design review, section Loop stability), each run settles 0.25 ms for a trim and 0.2 ms elsewhere, and the loop runs take `reltol=3e-4`. The next steps are a code prediction that takes the bank's capacitance at the corner from an AC run (ff_hot's corrections), and starts of the mismatch samples that share the loop's own mismatch draws.
