@@ -54,7 +54,7 @@ Xcaspb OUT VBPC pb VDD sky130_fd_pr__pfet_01v8 w=5 nf=5 l=2 ad=1.45 as=1.45 pd=1
 * integrator and stabilising zero
 Xzero1 OUT zmid VSS sky130_fd_pr__res_high_po w=0.35 l=9000  $ half of R_Z, 18 MOhm in all, zero near 1.3 kHz with C_INT
 Xzero2 zmid INT VSS sky130_fd_pr__res_high_po w=0.35 l=9000  $ other half of R_Z
-Xint1 INT VSS sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5  $ one fifth of C_INT, 6.7 pF in all: two thirds of the plan's 10 pF for a faster loop
+Xint1 INT VSS sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5  $ one fifth of C_INT, 6.7 pF in all, crossover near 1.8 kHz at tt
 Xint2 INT VSS sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5  $ C_INT
 Xint3 INT VSS sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5  $ C_INT
 Xint4 INT VSS sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5  $ C_INT
