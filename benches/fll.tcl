@@ -20,6 +20,12 @@ namespace eval fll {
     variable settle_warm 0.2e-3
     variable settle_more 0.1e-3
 
+    # branch prediction at the chosen code
+    # At ff_hot a 12-period prediction at code 57 read 107 kHz, and ones of 24
+    # and 48 periods 101.3 kHz, against 101.4 kHz in the loop, so the code is
+    # chosen again from a prediction that has settled.
+    variable settled_periods 24
+
     # ring control levels that bracket 200 kHz at every corner
     # The ring needs about 0.9 V at ss, 125 C and 1.62 V.
     variable control_levels {0.5 0.62 0.74 0.86 0.98}
@@ -911,16 +917,23 @@ proc fll::extrapolate {first second third} {
 # its level through a period. Held equal, the branches put no error on the
 # amplifier, whose output current would otherwise shift VCTRL through the
 # zero resistor. Without a code, the code comes from a prediction at code
-# 32, and a short prediction at the chosen code gives the level of S,
-# because a large VB - VA at code 32 moved that level by up to 2% at
-# ss_cold. Returns the options of such a run, the predicted lock frequency
+# 32, and a settled prediction at the chosen code gives the level of S and
+# may move the code once more, because a large VB - VA at code 32 moved that
+# level by up to 2% at ss_cold. Returns the options of such a run, the predicted lock frequency
 # and the code.
 proc fll::near_lock {temp vdd {periods 24} {code ""} {calibration {scale 1.0 shift 0.0}}} {
+    variable settled_periods
     set start [start_point $temp $vdd]
     if {$code eq ""} {
         lassign [predict $temp $vdd $start $periods] lock
         set code [nearest_code $lock 32]
-        lassign [predict $temp $vdd $start 12 $code] - switched branch
+        lassign [predict $temp $vdd $start $settled_periods $code] lock switched branch
+        set next [nearest_code $lock $code]
+        if {$next != $code} {
+            say "the prediction at code $code points to code $next"
+            set code $next
+            lassign [predict $temp $vdd $start $settled_periods $code] lock switched branch
+        }
     } else {
         lassign [predict $temp $vdd $start $periods $code] lock switched branch
     }
