@@ -1,13 +1,16 @@
 fll_branch composite resistor drift
 .include ../spice/fll_branch.spice
 
-* ladders of the cell, driven at the branch current
-xhigh a 0 0 tap fll_branch_rh
-xgeneric b 0 0 fll_branch_rg
+* whole cell with its sources off and both phases low
+* The ladders are driven at the branch current from VA and VB, and S is held at
+* ground, so the drawn and the schematic cell are read the same way. Each
+* resistance is read from a 5 nA change of its current, because the off
+* sources leak a few hundred pA into VA and VB at 125 C.
+xdut vdd 0 vdd vdd 0 0 0 0 0 0 0 0 a b s tap fll_branch
+vsupply vdd 0 {vdd}
+vswitched s 0 0
 ihigh 0 a 50n
 igeneric 0 b 50n
-vsupply vdd 0 {vdd}
-rsupply vdd 0 1meg
 
 .control
 set num_threads=1
@@ -17,9 +20,18 @@ set conductances = ( )
 foreach t -40 0 27 85 125
   option temp=$t
   op
-  let conductance = 50n / (v(a) - v(b))
-  let ratio_now = v(b) / v(a)
-  echo "temperature $t C: V(A) $&v(a) V, R_G/R_H $&ratio_now"
+  set high_low = $&v(a)
+  set generic_low = $&v(b)
+  alter ihigh dc=55n
+  alter igeneric dc=55n
+  op
+  let high = v(a) - $high_low
+  let generic = v(b) - $generic_low
+  alter ihigh dc=50n
+  alter igeneric dc=50n
+  let conductance = 5n / (high - generic)
+  let ratio_now = generic / high
+  echo "temperature $t C: V(A) $high_low V, R_G/R_H $&ratio_now"
   set conductances = ( $conductances $&conductance )
   if $t = 27
     set ratio_room = $&ratio_now
