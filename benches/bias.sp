@@ -22,12 +22,11 @@ xbias vddcell 0 vbp vbpc vbn vbnc fll_bias
 
 * consumers as in fll_top during a start, without the ring
 * The amplifier's START ties hang its fold sinks on VBN until the assist releases, which
-* is the heaviest load the core meets. The branch sources and the curvature correction
-* drive fixed levels near their lock values.
+* is the heaviest load the core meets. The branch, with both phases low, and the curvature
+* correction drive fixed levels near their lock values.
 xota vdd 0 vbp vbpc vbn vbnc branch branch out int start fll_ota
 xassist vdd 0 vbp vbn int s s start fll_assist
-xsource1 vdd vbp vbpc branch fll_branch_source
-xsource2 vdd vbp vbpc branch fll_branch_source
+xbranch vdd 0 vbp vbpc 0 0 0 0 0 0 0 0 branch branch s tap fll_branch
 xcurvature vdd 0 vbp vbpc vbn vbnc s fll_curvature
 vbranch branch 0 0.35
 vs s 0 0.15
