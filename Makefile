@@ -43,5 +43,12 @@ long:
 	signoff sim tests/long.toml temperature_sweep temperature_uncorrected supply_sweep startup_rails startup_dip tolerance \
 		--corner $(CORNER) --out build/signoff/long-$(CORNER)
 
+# Drawn cells, from their Magic scripts
+.PHONY: layout
+layout: build/layout/fll_ota.gds
+
+build/layout/fll_ota.gds: layout/fll_ota.tcl
+	magic -dnull -noconsole -rcfile $${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/magic/sky130A.magicrc layout/fll_ota.tcl
+
 clean:
 	rm -rf build
