@@ -22,7 +22,7 @@ unit:
 	tclsh tests/fll.test
 
 # Sign-off of every configuration
-signoff:
+signoff: extract
 	@echo "pending items:"; sed 's/^/  /' signoff/pending
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
@@ -44,11 +44,20 @@ long:
 		--corner $(CORNER) --out build/signoff/long-$(CORNER)
 
 # Drawn cells, from their Magic scripts
-.PHONY: layout
-layout: build/layout/fll_ota.gds
+MAGIC := magic -dnull -noconsole -rcfile $${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := fll_ota
+
+.PHONY: layout extract
+layout: $(DRAWN:%=build/layout/%.gds)
 
 build/layout/fll_ota.gds: layout/fll_ota.tcl
-	magic -dnull -noconsole -rcfile $${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/magic/sky130A.magicrc layout/fll_ota.tcl
+	$(MAGIC) layout/fll_ota.tcl
+
+# Extracted netlists of the drawn cells, fingers merged, for the loop benches
+extract: $(DRAWN:%=build/extracted/%.spice)
+
+build/extracted/%.spice: build/layout/%.gds layout/extract.tcl spice/%.spice
+	CELL=$* $(MAGIC) layout/extract.tcl
 
 clean:
 	rm -rf build
