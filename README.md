@@ -59,7 +59,7 @@ Run the tests (the bench library's unit tests, then `signoff run` on every confi
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on this machine. `signoff run` prints a verdict as its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice 45 and the sky130A PDK under `$PDK_ROOT`, which the machine provides, and `tclsh` 8.6 with tcllib and GNU make, which `.ci/run` installs from Debian.
+The project needs `signoff`, the sign-off command installed on this machine. `signoff run` prints a verdict as its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice 45, Magic, KLayout and Netgen, and the sky130A PDK under `$PDK_ROOT`, which the machine provides, and `tclsh` 8.6 with tcllib and GNU make, which `.ci/run` installs from Debian.
 
 ## Layout of the project
 
@@ -67,7 +67,8 @@ The project needs `signoff`, the sign-off command installed on this machine. `si
 |---|---|
 | spice/ | one subcircuit a file: fll_top, fll_branch, fll_ota, fll_ring, fll_clockgen, fll_bias, fll_assist, fll_curvature |
 | benches/ | ngspice testbenches, and the Tcl loop benches (loop.tcl on the library fll.tcl) |
-| signoff/ | the configuration fll.toml, the locked limits fll.limits.toml and the pending list |
+| layout/ | the Magic script of the drawn amplifier (fll_ota.tcl, `make layout`) and the extraction that merges parallel fingers (extract.tcl, `make extract`) |
+| signoff/ | the configuration fll.toml, the drawn amplifier's fll_ota.toml, the locked limits fll.limits.toml and the pending list |
 | tests/ | unit tests of the bench library and their cases, the planted bias fault, and the configurations of the crossings and the long sweeps |
 | doc/ | design review, loop stability and design failures |
 
