@@ -272,110 +272,111 @@ foreach x {32.5 78.5 124.5 170.5 216.5 262.5} source {VDD sa sb sb sa VDD} \
 
 puts "fll_ota: resistors"
 
-set rx0 313.0
+# Every resistor finger sits on one 0.83 um pitch: a dummy, the two
+# degeneration halves, a dummy, then the two halves of R_Z
+set rx0 312.5
 set rpitch 0.83
-proc strip_x {i} {
+proc finger_x {i} {
     return [expr {$::rx0 + $::rpitch * $i}]
 }
 
-# Bridge two neighbouring resistor heads in local interconnect
-proc bridge {i yhead} {
-    rect li [expr {[strip_x $i] - 0.175}] [expr {$yhead - 0.7}] \
-        [expr {[strip_x [expr {$i + 1}]] + 0.175}] [expr {$yhead + 0.7}]
-}
-
-# Drop a metal1 stub from a head to a link level
-proc stub {i yhead ylink} {
-    set x [strip_x $i]
-    rect metal1 [expr {$x - 0.125}] $ylink [expr {$x + 0.125}] $yhead
-}
-
-ring psd 309.5 0 481.53 142.03 VSS
-tap psd 1.5 0 481.53 0.53 VSS
-
-# zero resistor, one serpentine of 200 strips
-set zstrips 200
-set zlength 90.0
-set zc 53.0
-set ztop [expr {$zc + $zlength / 2 + 1.0}]
-set zbot [expr {$zc - $zlength / 2 - 1.0}]
-set zlink [expr {$zc - $zlength / 2 - 2.68}]
-place sky130_fd_pr__res_high_po_0p35 [expr {[strip_x 0] + ($zstrips - 1) * $rpitch / 2.0}] $zc \
-    [list w 0.35 l $zlength nx $zstrips snake 0 guard 0]
-for {set i 0} {$i < $zstrips - 1} {incr i} {
-    bridge $i [expr {$i % 2 == 0 ? $ztop : $zbot}]
-}
-stub 0 $zbot $zlink
-rect metal1 311.0 [expr {$zlink - 0.16}] [expr {[strip_x 0] + 0.125}] [expr {$zlink + 0.16}]
-segment OUT metal1 311.0 [expr {[strip_x 0] + 0.125}] [expr {$zlink - 0.16}] [expr {$zlink + 0.16}]
-set last [expr {$zstrips - 1}]
-stub $last $zbot $zlink
-rect metal1 [expr {[strip_x $last] - 0.125}] [expr {$zlink - 0.16}] 480.3 [expr {$zlink + 0.16}]
-segment INT metal1 [expr {[strip_x $last] - 0.125}] 480.3 [expr {$zlink - 0.16}] [expr {$zlink + 0.16}]
-
-# degeneration, hairpins of the two halves interleaved with a dummy strip at each end
-set dstrips 162
-set dlength 26.875
-set dc 124.12
-set dtop [expr {$dc + $dlength / 2 + 1.0}]
-set dbot [expr {$dc - $dlength / 2 - 1.0}]
-set dlinktop [expr {$dc + $dlength / 2 + 2.68}]
-set dlinkbot [expr {$dc - $dlength / 2 - 2.68}]
-place sky130_fd_pr__res_high_po_0p35 [expr {[strip_x 0] + ($dstrips - 1) * $rpitch / 2.0}] $dc \
-    [list w 0.35 l $dlength nx $dstrips snake 0 guard 0]
-for {set i 0} {$i < 40} {incr i} {
-    bridge [expr {1 + 4 * $i}] $dtop
-    bridge [expr {3 + 4 * $i}] $dbot
-}
-for {set i 0} {$i < 39} {incr i} {
-    set a [expr {2 + 4 * $i}]
-    set b [expr {4 + 4 * $i}]
-    foreach {from to head link} [list $a [expr {$a + 3}] $dbot $dlinkbot $b [expr {$b + 3}] $dtop $dlinktop] {
-        stub $from $head $link
-        stub $to $head $link
-        rect metal1 [expr {[strip_x $from] - 0.125}] [expr {$link - 0.16}] \
-            [expr {[strip_x $to] + 0.125}] [expr {$link + 0.16}]
+# Contact a snake's head to metal1
+# The generator draws the heads of a folded resistor in local interconnect only.
+proc head {i y1 y2} {
+    set x [finger_x $i]
+    rect metal1 [expr {$x - 0.125}] [expr {$y1 + 0.05}] [expr {$x + 0.125}] [expr {$y2 - 0.05}]
+    for {set k 0} {$k < 5} {incr k} {
+        square mcon $x [expr {$y1 + 0.25 + 0.36 * $k}] 0.085
     }
 }
 
-# Tie the dummy strips to the guard ring
-foreach y [list $dtop $dbot] {
-    rect li 309.6 [expr {$y - 0.5}] [expr {[strip_x 0] + 0.175}] [expr {$y + 0.5}]
-    rect li [expr {[strip_x 161] - 0.175}] [expr {$y - 0.5}] 481.4 [expr {$y + 0.5}]
+# Join the heads of two neighbouring fingers in local interconnect
+proc bridge {i y1 y2} {
+    rect li [expr {[finger_x $i] - 0.175}] $y1 [expr {[finger_x [expr {$i + 1}]] + 0.175}] $y2
 }
 
-# Join the halves at the far end
-set sdeg [expr {[strip_x 161] + 1.0}]
-stub 158 $dbot $dlinkbot
-stub 160 $dtop $dlinktop
-rect metal1 [expr {[strip_x 158] - 0.125}] [expr {$dlinkbot - 0.16}] [expr {$sdeg + 0.125}] [expr {$dlinkbot + 0.16}]
-rect metal1 [expr {[strip_x 160] - 0.125}] [expr {$dlinktop - 0.16}] [expr {$sdeg + 0.125}] [expr {$dlinktop + 0.16}]
-rect metal1 [expr {$sdeg - 0.125}] [expr {$dlinkbot - 0.16}] [expr {$sdeg + 0.125}] [expr {$dlinktop + 0.16}]
+ring psd 309.5 0 470.03 128.5 VSS
+tap psd 1.5 0 470.03 0.53 VSS
+
+# zero resistor, two snakes side by side with their heads at the bottom
+# Magic extracts a snake of n fingers of length L as n (L + 0.13) - 4.29 um,
+# so 74 fingers of 121.55 um give 9000.03 um.
+set zfingers 74
+set zlength 121.55
+set zbot 2.0
+set zhead [expr {$zbot + 2.16}]
+set zlink [expr {$zbot + 1.08}]
+set z1 38
+set z2 [expr {$z1 + $zfingers}]
+set zlast [expr {$z2 + $zfingers - 1}]
+foreach first [list $z1 $z2] {
+    place sky130_fd_pr__res_high_po_0p35 [expr {[finger_x $first] + ($zfingers - 1) * $rpitch / 2.0}] \
+        [expr {$zbot + $zlength / 2.0}] [list w 0.35 l $zlength nx $zfingers snake 1 guard 0]
+}
+bridge [expr {$z2 - 1}] $zbot $zhead
+head $z1 $zbot $zhead
+head $zlast $zbot $zhead
+rect metal1 311.0 [expr {$zlink - 0.16}] [expr {[finger_x $z1] + 0.125}] [expr {$zlink + 0.16}]
+segment OUT metal1 311.0 [expr {[finger_x $z1] + 0.125}] [expr {$zlink - 0.16}] [expr {$zlink + 0.16}]
+rect metal1 [expr {[finger_x $zlast] - 0.125}] [expr {$zlink - 0.16}] 468.3 [expr {$zlink + 0.16}]
+segment INT metal1 [expr {[finger_x $zlast] - 0.125}] 468.3 [expr {$zlink - 0.16}] [expr {$zlink + 0.16}]
+
+# degeneration, two snakes side by side, heads at the bottom
+# Eighteen fingers of 119.55 um give 2149.95 um, the nearest to 2150 um that an
+# even count reaches on the 10 nm grid. The snakes stay upright, because Magic's
+# GDS output leaves a notch in RPM between two neighbouring snakes turned over.
+set dfingers 18
+set dlength 119.55
+set dtop 125.55
+set dbot [expr {$dtop - $dlength}]
+set dhead [expr {$dbot + 2.16}]
+set dc [expr {$dtop - $dlength / 2.0}]
+foreach first {1 19} {
+    place sky130_fd_pr__res_high_po_0p35 [expr {[finger_x $first] + ($dfingers - 1) * $rpitch / 2.0}] $dc \
+        [list w 0.35 l $dlength nx $dfingers snake 1 guard 0]
+}
+bridge 18 $dbot $dhead
+head 1 $dbot $dhead
+head 36 $dbot $dhead
+
+# Flank the degeneration with straight dummies of the same extent, tied to the guard ring
+foreach i {0 37} {
+    set x [finger_x $i]
+    place sky130_fd_pr__res_high_po_0p35 $x $dc [list w 0.35 l [expr {$dlength - 4.16}] nx 1 snake 0 guard 0]
+    rect li [expr {$x - 0.175}] 0.18 [expr {$x + 0.175}] [expr {$dbot + 0.1}]
+    rect li [expr {$x - 0.175}] [expr {$dtop - 0.1}] [expr {$x + 0.175}] 128.32
+}
 
 # Bring the outer ends to the pair's source lines
-stub 1 $dbot $dlinkbot
-stub 3 $dtop $dlinktop
-hlink sa $dlinkbot 88 [expr {[strip_x 1] + 0.125}]
-hlink sb $dlinktop 280 [expr {[strip_x 3] + 0.125}]
+hlink sa 108.0 88 [finger_x 1]
+hlink sb 109.1 280 [finger_x 36]
+rect metal1 [expr {[finger_x 1] - 0.125}] [expr {$dhead - 1.0}] [expr {[finger_x 1] + 0.125}] 108.0
+rect metal1 [expr {[finger_x 36] - 0.125}] [expr {$dhead - 1.0}] [expr {[finger_x 36] + 0.125}] 109.1
 
 puts "fll_ota: capacitors"
 
-# ripple capacitor and C_INT over the zero resistor, bottom plates on one metal3 sheet
-set cy $zc
-place sky130_fd_pr__cap_mim_m3_1 326.0 $cy {w 18 l 18}
-set intcaps {350.5 379.0 407.5 436.0 464.5}
-foreach x $intcaps {
-    place sky130_fd_pr__cap_mim_m3_1 $x $cy {w 25.5 l 25.5}
-    rect metal4 [expr {$x - 13.285}] [expr {$cy + 12.0}] [expr {$x + 11.825}] [expr {$cy + 14.8}]
+# C_INT and the ripple capacitor over the zero resistor in two rows, bottom plates on one metal3 sheet
+set rowa 45.0
+set rowb 75.0
+place sky130_fd_pr__cap_mim_m3_1 374.0 $rowa {w 18 l 18}
+foreach {x y} [list 400.0 $rowa 428.0 $rowa 372.0 $rowb 400.0 $rowb 428.0 $rowb] {
+    place sky130_fd_pr__cap_mim_m3_1 $x $y {w 25.5 l 25.5}
+    rect metal4 [expr {$x - 13.285}] [expr {$y + 12.0}] [expr {$x + 11.825}] [expr {$y + 14.8}]
 }
-rect metal3 316.07 [expr {$cy - 12.95}] 478.18 [expr {$cy + 12.95}]
-rect metal4 [expr {[lindex $intcaps 0] - 13.285}] [expr {$cy + 13.8}] 480.2 [expr {$cy + 14.8}]
-via3_at 479.8 [expr {$cy + 14.3}]
-via2_at 479.8 [expr {$cy + 14.3}]
-rect metal4 311.3 [expr {$cy - 0.5}] 317.0 [expr {$cy + 0.5}]
-via3_at 311.5 $cy
-via2_at 311.5 $cy
-via2_at 318.0 [expr {$cy - 12.0}]
+rect metal3 358.32 [expr {$rowa - 12.95}] 441.68 [expr {$rowb + 12.95}]
+
+# Join the top plates of both rows and drop INT to its trunk
+rect metal4 [expr {400.0 - 13.285}] [expr {$rowa + 13.8}] 468.4 [expr {$rowa + 14.8}]
+rect metal4 [expr {372.0 - 13.285}] [expr {$rowb + 13.8}] 443.2 [expr {$rowb + 14.8}]
+rect metal4 442.2 [expr {$rowa + 13.8}] 443.2 [expr {$rowb + 14.8}]
+via3_at 468.0 [expr {$rowa + 14.3}]
+via2_at 468.0 [expr {$rowa + 14.3}]
+
+# Take the ripple plate to the OUT trunk and the sheet to a VSS trunk
+rect metal4 311.3 [expr {$rowa - 0.5}] 374.0 [expr {$rowa + 0.5}]
+via3_at 311.5 $rowa
+via2_at 311.5 $rowa
+via2_at 360.0 [expr {$rowa - 12.0}]
 
 puts "fll_ota: channels"
 
@@ -403,7 +404,7 @@ puts "fll_ota: trunks"
 
 trunk VSS 8 0 60.53
 trunk VSS 260.6 0 60.53
-trunk VSS 318.0 0 [expr {$cy - 12.0}]
+trunk VSS 360.0 0 [expr {$rowa - 12.0}]
 trunk fa1 10 1.5 50
 trunk fb1 12 2.5 50
 trunk fa1 285 1.5 50
@@ -420,7 +421,7 @@ trunk fb 175 5 125
 trunk VBNC 61.7 57 58
 trunk xa 66.29 56 94
 trunk OUT 112 56 72
-trunk OUT 311.5 [expr {$zlink}] 61.0
+trunk OUT 311.5 $zlink 61.0
 trunk tail 226 54 101.5
 trunk tail 42 96 101.5
 trunk tail 128 96.5 98.5
@@ -439,14 +440,14 @@ trunk VDD 250 67.5 125
 trunk sa 88 96 113
 trunk sa 219 96 113
 trunk sb 25 96 106.9
-trunk sb 280 96 $dlinktop
+trunk sb 280 96 109.1
 trunk sb 130 106.9 113
 trunk sb 165 106.9 113
 trunk INP 68 123 127
 trunk INP 227 123 127
 trunk INN 116 123 128
 trunk INN 180 123 128
-trunk INT 479.8 $zlink [expr {$cy + 14.3}]
+trunk INT 468.0 $zlink [expr {$rowa + 14.3}]
 
 puts "fll_ota: ports"
 
@@ -459,7 +460,7 @@ pin VBNC metal2 61.7 57.5
 pin INP metal1 150 127
 pin INN metal1 150 128
 pin OUT metal2 311.5 30
-pin INT metal4 470 [expr {$cy + 14.3}]
+pin INT metal4 420 [expr {$rowa + 14.3}]
 pin START metal2 224 57.5
 
 puts "fll_ota: writing"
