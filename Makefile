@@ -54,9 +54,9 @@ build/layout/fll_ota.gds: layout/fll_ota.tcl
 	$(MAGIC) layout/fll_ota.tcl
 
 # Extracted netlists of the drawn cells, fingers merged, for the loop benches
-extract: $(DRAWN:%=build/extracted/%.spice)
+extract: $(DRAWN:%=build/merged/%.spice)
 
-build/extracted/%.spice: build/layout/%.gds layout/extract.tcl spice/%.spice
+build/merged/%.spice: build/layout/%.gds layout/extract.tcl spice/%.spice
 	CELL=$* $(MAGIC) layout/extract.tcl
 
 clean:

@@ -1,15 +1,17 @@
 # fll drawn-cell extraction
 #
 # Run by Magic with the environment variable CELL set. Writes
-# build/extracted/CELL.spice, the capacitance-only netlist that the loop
+# build/merged/CELL.spice, the capacitance-only netlist that the loop
 # benches simulate. Magic's own extraction keeps every finger as a device of
 # its own, which made the loop about 3.5 times slower with the amplifier
 # alone, so parallel fingers are merged here into one device of the
 # schematic's form (total width and nf), and shorted dummies are dropped.
+# The netlist goes to build/merged, because signoff's own extraction
+# writes build/extracted.
 
 set cell $::env(CELL)
 set root [file normalize [file join [file dirname [info script]] ..]]
-set work [file join $root build extracted work_$cell]
+set work [file join $root build merged work_$cell]
 file mkdir $work
 cd $work
 
@@ -132,7 +134,7 @@ foreach key $order {
 }
 
 # write the subcircuit
-set output [open [file join $root build extracted $cell.spice] w]
+set output [open [file join $root build merged $cell.spice] w]
 puts $output "* $cell, extracted by layout/extract.tcl from build/layout/$cell.gds"
 puts $output ".subckt $cell $ports"
 puts $output [join $body \n]
