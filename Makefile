@@ -56,8 +56,11 @@ build/layout/fll_ota.gds: layout/fll_ota.tcl
 # Extracted netlists of the drawn cells, fingers merged, for the loop benches
 extract: $(DRAWN:%=build/merged/%.spice)
 
+# Magic exits 0 after a script error, so the netlist's presence is the check.
 build/merged/%.spice: build/layout/%.gds layout/extract.tcl spice/%.spice
+	rm -f $@
 	CELL=$* $(MAGIC) layout/extract.tcl
+	test -s $@
 
 clean:
 	rm -rf build

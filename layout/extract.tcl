@@ -133,6 +133,12 @@ foreach key $order {
         [dict get $group nf] $ad $as $pd $ps]
 }
 
+# refuse a netlist without transistors, such as one from a GDS that Magic could not read
+if {[llength $order] == 0} {
+    puts stderr "$cell: Magic's netlist holds no transistor"
+    exit 1
+}
+
 # write the subcircuit
 set output [open [file join $root build merged $cell.spice] w]
 puts $output "* $cell, extracted by layout/extract.tcl from build/layout/$cell.gds"
