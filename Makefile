@@ -44,6 +44,7 @@ long:
 		--corner $(CORNER) --out build/signoff/long-$(CORNER)
 
 # Drawn cells, from their Magic scripts
+# Magic exits 0 after a script error, so each output's presence is the check.
 MAGIC := magic -dnull -noconsole -rcfile $${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := fll_ota
 
@@ -51,12 +52,13 @@ DRAWN := fll_ota
 layout: $(DRAWN:%=build/layout/%.gds)
 
 build/layout/fll_ota.gds: layout/fll_ota.tcl
+	rm -f $@
 	$(MAGIC) layout/fll_ota.tcl
+	test -s $@
 
 # Extracted netlists of the drawn cells, fingers merged, for the loop benches
 extract: $(DRAWN:%=build/merged/%.spice)
 
-# Magic exits 0 after a script error, so the netlist's presence is the check.
 build/merged/%.spice: build/layout/%.gds layout/extract.tcl spice/%.spice
 	rm -f $@
 	CELL=$* $(MAGIC) layout/extract.tcl
